@@ -1,0 +1,56 @@
+# toptrimthermometer build and checks
+
+PYTHON ?= python3
+BUILD  := build
+JOBS   ?= $(shell nproc)
+
+.PHONY: all deps tables plots size rtl test signoff conversion clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: deps tables rtl
+
+# packages for a fresh machine
+deps: $(BUILD)/.deps
+
+$(BUILD)/.deps: requirements.txt scripts/setup
+	scripts/setup
+	mkdir -p $(BUILD)
+	touch $@
+
+# gm/ID tables from ngspice sweeps of the kit devices
+tables: $(BUILD)/gmid/.done
+
+$(BUILD)/gmid/.done: $(wildcard gmid/*.py) | deps
+	$(PYTHON) -m gmid sweep --out $(BUILD)/gmid --jobs $(JOBS)
+	touch $@
+
+plots: tables
+	$(PYTHON) -m gmid plot --out doc/img
+
+# rewrite W and L from the sizing targets beside each device
+size: tables
+	$(PYTHON) -m gmid size cells/*.spice
+
+# counter for the d_cosim benches
+rtl: $(BUILD)/rtl/control.vvp
+
+$(BUILD)/rtl/control.vvp: rtl/control.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# unit tests, then every sign-off configuration in full
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m gmid size --check cells/*.spice
+	$(MAKE) signoff
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# one 128-cycle conversion at the typical corner
+conversion: all
+	signoff sim signoff/thermometer.toml conversion --corner tt
+
+clean:
+	rm -rf $(BUILD)
