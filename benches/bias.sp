@@ -1,0 +1,73 @@
+* bias start-up from fast and slow supply ramps, loaded by the core
+.param vsup={vdd} ramp=1u
+.option method=gear
+
+* supply ramp through a pad-like source resistance
+Vsupply supply_src 0 pwl(0 0 {ramp} {vsup})
+Rsupply supply_src vdd 10
+
+XB vdd 0 iref_bias vbn vcm bias
+Viref iref_core iref_bias 0
+XC vdd 0 iref_core trim0 trim0 trim0 trim0 trim0 vdd_trim vea veb core
+Rtrim_low trim0 0 1k
+Rtrim_high vdd vdd_trim 1k
+
+* VBN load, one OTA mirror device into a PMOS diode
+XMOTA ota_tail vbn 0 0 sky130_fd_pr__nfet_01v8 W=0.51 L=2 nf=1 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
+XMTAIL ota_tail ota_tail vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* VCM load, plate and input capacitance of the integrator, OTA and comparator
+XCVCM vcm 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+.control
+set num_threads=1
+setplot const
+let settle = vector(2)
+let final = vector(2)
+let ramps = vector(2)
+let ramps[0] = 1e-6
+let ramps[1] = 100e-6
+let stops = vector(2)
+let stops[0] = 40e-6
+let stops[1] = 150e-6
+
+* The settling time is the last sample outside the 2 % band, so a slow drift
+* or a late glitch counts against it.
+let r = 0
+while r lt 2
+  let rnow = ramps[r]
+  let snow = stops[r]
+  alterparam ramp = $&rnow
+  reset
+  tran 20n $&snow 0 50n
+  set p = $curplot
+  setplot const
+  let current = {$p}.i(Viref)
+  let t = {$p}.time
+  let n = length(t)
+  let final[r] = mean(current[n-20,n-1])
+  let outside = abs(current - final[r]) gt 0.02 * final[r]
+  let last = vecmax(outside * vector(n))
+  let settle[r] = t[last] - rnow
+  if settle[r] lt 0
+    let settle[r] = 0
+  end
+  let r = r + 1
+end
+
+* a start-up that stopped in the zero-current state shows up here
+if final[0] lt 0.2e-6 or final[1] lt 0.2e-6 or abs(final[0] - final[1]) gt 0.02 * final[0]
+  echo "bias bench: no running state, no figures"
+  quit 1
+end
+
+let fast_us = settle[0] * 1e6
+let slow_us = settle[1] * 1e6
+let worst_us = vecmax(settle) * 1e6
+let iref_ua = final[1] * 1e6
+echo "startup_fast_ramp_us = $&fast_us"
+echo "startup_slow_ramp_us = $&slow_us"
+echo "startup_time_us = $&worst_us"
+echo "iref_ua = $&iref_ua"
+.endc
+.end

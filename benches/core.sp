@@ -1,0 +1,161 @@
+* core with its schematic bias at DC: trim words, supply and dVBE
+.param vsup={vdd} word=32
+.param bit0={word-2*floor(word/2)}
+.param bit1={floor(word/2)-2*floor(word/4)}
+.param bit2={floor(word/4)-2*floor(word/8)}
+.param bit3={floor(word/8)-2*floor(word/16)}
+.param bit4={floor(word/16)-2*floor(word/32)}
+.param bit5={floor(word/32)-2*floor(word/64)}
+
+* separate supplies so the core's own current can be read
+Vbias vbias 0 {vsup}
+Vcore vcore 0 {vsup}
+Vint vint 0 {vsup}
+
+XB vbias 0 iref vbn vcm bias
+XC vcore 0 iref trim0 trim1 trim2 trim3 trim4 trim5 vea veb core
+
+* trim pins from a pad-like source
+Vtrim0 trim0_src 0 {vsup*bit0}
+Vtrim1 trim1_src 0 {vsup*bit1}
+Vtrim2 trim2_src 0 {vsup*bit2}
+Vtrim3 trim3_src 0 {vsup*bit3}
+Vtrim4 trim4_src 0 {vsup*bit4}
+Vtrim5 trim5_src 0 {vsup*bit5}
+Rtrim0 trim0_src trim0 1k
+Rtrim1 trim1_src trim1 1k
+Rtrim2 trim2_src trim2 1k
+Rtrim3 trim3_src trim3 1k
+Rtrim4 trim4_src trim4 1k
+Rtrim5 trim5_src trim5 1k
+
+* The integrator is held idle (phases low, BS low) as the DC load on VEA and VEB.
+* Its SUM and OUT are tied to VCM in place of the OTA, as during reset.
+XI vint 0 vea veb vcm vcm vcm 0 0 0 0 0 0 integrator
+
+* VBN load, one OTA mirror device
+XMOTA vcm vbn 0 0 sky130_fd_pr__nfet_01v8 W=0.51 L=2 nf=1 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
+
+Btemp tnode 0 V=temper
+
+.control
+set num_threads=1
+setplot const
+let alpha = 12
+let failed = 0
+let mu = vector(64)
+let iqa = vector(64)
+let supply = vector(7) * 0.06 + 1.62
+let mus = vector(7)
+let iqas = vector(7)
+let ratios = vector(7)
+
+* Every result is kept in the const plot, because each op opens a new plot
+* and hides the vectors of the one before.
+
+* corner temperature and local slope of mu at word 32
+op
+set p = $curplot
+setplot const
+let tc = {$p}.v(tnode)
+let tk = tc + 273.15
+let vbe32 = {$p}.v(vea)
+let dvbe32 = {$p}.v(veb) - vbe32
+let dvbe_ideal = 8.617333e-5 * tk * ln(8)
+let iqa32 = @q.xc.xqa.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+let icore32 = -{$p}.i(Vcore)
+let tnext = tc + 1
+option temp = $&tnext
+op
+set p = $curplot
+setplot const
+let mu_hot = alpha * ({$p}.v(veb) - {$p}.v(vea)) / ({$p}.v(vea) + alpha * ({$p}.v(veb) - {$p}.v(vea)))
+let tnext = tc - 1
+option temp = $&tnext
+op
+set p = $curplot
+setplot const
+let mu_cold = alpha * ({$p}.v(veb) - {$p}.v(vea)) / ({$p}.v(vea) + alpha * ({$p}.v(veb) - {$p}.v(vea)))
+let dmudt = (mu_hot - mu_cold) / 2
+if dmudt le 0
+  let failed = 1
+end
+option temp = $&tc
+
+* all 64 words
+let c = 0
+while c lt 64
+  alterparam word = $&c
+  reset
+  op
+  set p = $curplot
+  setplot const
+  let vbe = {$p}.v(vea)
+  let dvbe = {$p}.v(veb) - vbe
+  let mu[c] = alpha * dvbe / (vbe + alpha * dvbe)
+  let iqa[c] = @q.xc.xqa.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+  if vbe lt 0.3 or vbe gt 1.0 or dvbe lt 0.02 or dvbe gt 0.1
+    let failed = 1
+  end
+  let c = c + 1
+end
+
+let trim_down = (mu[0] - mu[32]) / dmudt
+let trim_up = (mu[32] - mu[63]) / dmudt
+let steps = abs(mu[1,63] - mu[0,62]) / dmudt
+let trim_step = vecmax(steps)
+
+* supply sweep at word 32
+alterparam word = 32
+let k = 0
+while k lt 7
+  let vnow = supply[k]
+  alterparam vsup = $&vnow
+  reset
+  op
+  set p = $curplot
+  setplot const
+  let vbe = {$p}.v(vea)
+  let dvbe = {$p}.v(veb) - vbe
+  let mus[k] = alpha * dvbe / (vbe + alpha * dvbe)
+  let ia = @q.xc.xqa.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+  let ib = @q.xc.xqb.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+  let iqas[k] = ia
+  let ratios[k] = ib / ia
+  if dvbe lt 0.02 or dvbe gt 0.1
+    let failed = 1
+  end
+  let k = k + 1
+end
+let supply_sens = vecmax(abs(mus[1,6] - mus[0,5])) / 0.06 / dmudt
+let unit_slope = 100 * vecmax(abs(iqas[1,6] - iqas[0,5])) / 0.06 / mean(iqas)
+let ratio_slope = 100 * vecmax(abs(ratios[1,6] - ratios[0,5])) / 0.06 / mean(ratios)
+
+if iqa[0] le 0 or iqa[63] le iqa[0] or trim_down le 0 or trim_up le 0
+  let failed = 1
+end
+if failed gt 0
+  echo "core bench: an operating point is out of range, no figures"
+  quit 1
+end
+
+let iqa0_ua = iqa[0] * 1e6
+let iqa32_ua = iqa[32] * 1e6
+let iqa63_ua = iqa[63] * 1e6
+let icore_ua = icore32 * 1e6
+let dvbe_mv = dvbe32 * 1e3
+let dvbe_ideal_mv = dvbe_ideal * 1e3
+echo "trim_down_c = $&trim_down"
+echo "trim_up_c = $&trim_up"
+echo "trim_step_c = $&trim_step"
+echo "supply_sensitivity_c_per_v = $&supply_sens"
+echo "unit_current_slope_pct_per_v = $&unit_slope"
+echo "current_ratio_slope_pct_per_v = $&ratio_slope"
+echo "dvbe_mv = $&dvbe_mv"
+echo "dvbe_ideal_mv = $&dvbe_ideal_mv"
+echo "unit_current_w0_ua = $&iqa0_ua"
+echo "unit_current_w32_ua = $&iqa32_ua"
+echo "unit_current_w63_ua = $&iqa63_ua"
+echo "core_current_w32_ua = $&icore_ua"
+.endc
+.end

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by reading and hand
+calculation against the kit's model cards. A second reading of the plan and
+the specification added the cases S1 to S3. Every case that held is listed
+below with the fix taken and the run that covers it. "Pending" means the part
+that covers the case is not built yet, and the case stands in the pending
+list (signoff/pending) until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Emitter settling at low trim words. At slow_cold and word 0, QA
+       carries about 0.1 uA, and with 50 fF units on VEA the node is still
+       several millivolts low at the end of PH1, so dVBE reads 15 to 24%
+       high and the reading moves by tens of degrees.
+     - blocks function and trimmed error
+     - BS steers both phases, so the idle capacitor never touches VEA. Cu is
+       about 15 fF and the unit current 0.4 uA at word 32.
+     - Conversion bench at words 0, 32 and 63 with mu_eff against the core's
+       DC ratio (recorded in the datasheet, outside CI).
+   * - R2
+     - A 128-cycle code resolves about 5 C, so the function and agreement
+       rows cannot see errors of a few tenths of a degree.
+     - leaves the 2.0 C row on an unchecked model
+     - The conversion bench prints the residue-corrected ratio mu_eff, which
+       resolves about 0.01 C.
+     - Conversion bench prints mu_eff. The row that holds it to the model
+       waits for the model (pending).
+   * - R3
+     - The supply allowance was spent twice (6 %/V on the unit current and
+       0.5 %/V on the ratio give 0.85 C/V at fast_hot).
+     - blocks supply sensitivity
+     - Allowances of 2.5 %/V and 0.25 %/V, the schematic bias inside the
+       core bench, and a cascoded bias mirror.
+     - Core bench prints both slopes at every corner.
+   * - R4
+     - PMOS input pairs cannot take 0.6 V at slow_cold, where |VTH| is
+       about 1.1 V.
+     - blocks function at slow_cold
+     - VCM at 0.3 V for the OTA and the comparator.
+     - OTA bench prints the input-range margin above VCM at every corner.
+   * - R5
+     - OTA stability was judged at a feedback factor of 0.43 only. The
+       reset cycle has a factor of 1.
+     - ota_stability passes falsely
+     - The OTA bench reports the worst phase margin of four
+       configurations, and the OTA has a nulling resistor.
+     - OTA bench at every corner.
+   * - R6
+     - VCM had no driver, and the right plates move it by up to a
+       millivolt at the end of PH1.
+     - degrades margin
+     - VCM buffer of at least 12 uS in the bias block.
+     - Conversion bench prints VCM's error at the end of PH1 after a one
+       and after a zero.
+   * - R7
+     - The comparator latch had no preset, so the first decision after
+       reset is decided by offsets.
+     - degrades code agreement
+     - RST presets the latch, so the first decision is a one.
+     - Conversion bench prints the first BS after reset.
+   * - R8
+     - A 128-cycle trim read carries up to 2.5 C of quantisation.
+     - blocks trimmed error
+     - Trim reads are 8192-cycle conversions.
+     - Model bench (pending).
+   * - R9
+     - The sampled trimmed-error row ran at the typical corner only.
+     - corner clause unverified
+     - Locked rows split into trimmed_error and trimmed_error_mismatch.
+     - Model bench (pending).
+   * - R10
+     - The dVBE capacitor's switched load on VEB shifts the ratio by 0.24%
+       at slow_cold with 50 fF units.
+     - blocks ratio agreement
+     - Smaller units, the ratio read at the end of PH1D and PH2, and the
+       switched load carried by the model's core.
+     - Conversion bench reads the ratio that way. Agreement bench (pending).
+   * - R11
+     - Minimum-size NMOS left-plate switches at VEB are below threshold at
+       slow_cold.
+     - blocks function if drawn at minimum size
+     - NMOS switches of L 0.5 to 1 um and W/L of at least 4, sized at
+       slow_cold.
+     - Sampling check through the switch at slow_cold.
+   * - R12
+     - The current table did not add up, and the logic and word 63 were
+       left out.
+     - degrades margin against the 10 uA aim
+     - Corrected budget, the logic estimate stated apart.
+     - Conversion bench at word 63 prints its supply current (datasheet).
+   * - R13
+     - With alpha = 10, VBE curvature leaves 0.38 C after trim.
+     - degrades margin
+     - alpha = 12.
+     - Model bench (pending).
+   * - R14
+     - The claim that no temperature-independent array meets both trim
+       rows rests on a few percent.
+     - wording
+     - Three array designs kept as recorded attempts.
+     - Core bench at every corner.
+   * - R15
+     - The crossings left out passives against transistors.
+     - a corner unrun
+     - Crossings added: ff with high R and C at 70 C, ss with low R and C
+       at 0 C.
+     - Outside-CI crossing runs (pending).
+   * - R16
+     - A 1 + 8 device layout at a 1:8 current ratio gives dVBE = 0.
+     - blocks function if misread
+     - QA and QB have equal emitter area.
+     - Core bench prints dVBE against (kT/q) ln 8.
+   * - S1
+     - A slow part whose left-plate switches have little overdrive at 0 C
+       settles the dVBE charge 2% short there but fully at the trim
+       temperatures, an error of about 3 C that the count-based rows
+       cannot see.
+     - blocks trimmed error
+     - The model takes the integrator's charge error from transistor
+       simulations at several temperatures for each corner, and a row
+       holds mu_eff to the model within a few tenths of a degree.
+     - Model and agreement benches (pending).
+   * - S2
+     - A part trimmed at 1.8 V and read at 1.62 V keeps its word, A and B,
+       and the integrator's supply dependence (gate coupling into SUM) can
+       move the reading by about 2 C.
+     - blocks trimmed error
+     - The model trims at 1.8 V, freezes the word, A and B, and reads at
+       1.62, 1.8 and 1.98 V, with the integrator's simulated supply
+       dependence and a budget line.
+     - Model bench (pending).
+   * - S3
+     - The trim budget took both insertion temperatures as exact. Errors of
+       0.5 C in opposite directions extrapolate to 1.2 C at 0 C.
+     - blocks trimmed error
+     - Insertion accuracy of 0.4 C per insertion stated in the production
+       procedure, with a budget line.
+     - Production trim document. The model's insertion error is pending.

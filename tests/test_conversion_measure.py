@@ -1,0 +1,124 @@
+import pytest
+
+from benchlib import control_block, pwl, run_deck
+
+PERIOD = 1e-6
+RELEASE = 6.3e-6
+FIRST = 6.5e-6                 # first rising clock edge after the release
+CYCLES = 128
+VEA, VEB = 0.65, 0.70          # dVBE = 50 mV, alpha = 12: mu = 0.48
+ALPHA, CINT = 12, 8
+
+
+def pattern(ones):
+    """Decision k is 1 for the first `ones` cycles of a spread-out pattern."""
+    bits = [0] * CYCLES
+    for index in range(ones):
+        bits[(index * 61) % CYCLES] = 1
+    return bits
+
+
+def circuit(bits, code, done=True, vcm_one=2e-3, vcm_zero=1e-3, out=(0.30, 0.40)):
+    ph1, ph1d, ph2d, bs, vea, veb, vcm = [], [], [], [], [], [], []
+    for k in range(-2, CYCLES + 2):
+        edge = FIRST + k * PERIOD                  # rising clock edge, PH2 starts
+        low = edge - PERIOD / 2                    # falling edge, PH1 starts
+        ph1 += [(low + 10e-9, 0), (low + 12e-9, 1.8), (edge - 10e-9, 1.8), (edge - 8e-9, 0)]
+        ph1d += [(low + 50e-9, 0), (low + 52e-9, 1.8), (edge - 5e-9, 1.8), (edge - 3e-9, 0)]
+        start = edge + 20e-9
+        ph2d += [(start, 0), (start + 2e-9, 1.8), (edge + PERIOD / 2 - 5e-9, 1.8),
+                 (edge + PERIOD / 2 - 3e-9, 0)]
+        bit = bits[k] if 0 <= k < CYCLES else 0
+        bs += [(low + 30e-9, bs[-1][1] if bs else 0), (low + 32e-9, 1.8 * bit)]
+        # VEA holds its value only near the end of PH1D, VEB near the end of PH2D
+        vea += [(edge - 40e-9, 0.5), (edge - 38e-9, VEA), (edge, VEA), (edge + 2e-9, 0.5)]
+        veb += [(edge + PERIOD / 2 - 40e-9, 0.8), (edge + PERIOD / 2 - 38e-9, VEB),
+                (edge + PERIOD / 2, VEB), (edge + PERIOD / 2 + 2e-9, 0.8)]
+        bump = vcm_one if bit else vcm_zero
+        vcm += [(edge - 200e-9, 0.3), (edge - 198e-9, 0.3 + bump), (edge - 6e-9, 0.3 + bump),
+                (edge - 4e-9, 0.3)]
+    end = FIRST + CYCLES * PERIOD
+    lines = [
+        ".subckt fake vdda vss",
+        f"Vph1 ph1 vss {pwl(ph1)}",
+        f"Vph1d ph1d vss {pwl(ph1d)}",
+        f"Vph2d ph2d vss {pwl(ph2d)}",
+        f"Vvea vea vss {pwl(vea)}",
+        f"Vveb veb vss {pwl(veb)}",
+        f"Vvcm vcm vss {pwl(vcm)}",
+        f"Vout out vss {pwl([(0, out[0]), (FIRST + 50e-9, out[0]), (end - 50e-9, out[1])])}",
+        ".ends fake",
+        "Xdut vdda 0 fake",
+        "Vdda vdda 0 1.8",
+        "Rload vdda 0 225k",
+        "Vclk clk 0 pulse(0 1.8 0.5u 5n 5n 0.495u 1u)",
+        f"Vbs bs 0 {pwl(bs)}",
+        f"Vpar_release par_release 0 {RELEASE}",
+        f"Vpar_cint par_cint 0 {CINT}",
+        f"Vpar_alpha par_alpha 0 {ALPHA}",
+        f"Vpar_n par_n 0 {CYCLES}",
+    ]
+    if done:
+        lines.append(f"Vdone done 0 {pwl([(0, 0), (end, 0), (end + 1e-9, 1.8)])}")
+    else:
+        lines.append("Vdone done 0 0")
+    for bit in range(9):
+        level = 1.8 if (code >> bit) & 1 else 0
+        lines.append(f"Vcode{bit} code{bit} 0 {pwl([(0, 0), (end, 0), (end + 1e-9, level)])}")
+    lines.append(f".tran 5n {end + 1.2e-6} 0 5n")
+    return "\n".join(lines)
+
+
+def measure(tmp_path, **options):
+    control = control_block("conversion.sp")
+    return run_deck(tmp_path, circuit(**options), control)
+
+
+def test_known_conversion(tmp_path):
+    bits = pattern(62)
+    code, figures, log = measure(tmp_path, bits=bits, code=62)
+    assert code == 0, log
+    mu = ALPHA * 0.05 / (VEA + ALPHA * 0.05)
+    assert figures["code"] == 62
+    assert figures["ones_sampled"] == 62
+    assert figures["mu"] == pytest.approx(mu, rel=1e-4)
+    assert figures["code_error_counts"] == pytest.approx(62 - CYCLES * mu, abs=1e-3)
+    assert figures["mu_eff"] == pytest.approx((62 - CINT * 0.1 / 1.25) / CYCLES, rel=1e-4)
+    assert figures["supply_current_ua"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["vbe_mv"] == pytest.approx(650, rel=1e-4)
+    assert figures["dvbe_mv"] == pytest.approx(50, rel=1e-3)
+    assert figures["first_bs"] == bits[0]
+    assert figures["vcm_error_one_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["vcm_error_zero_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_code_bits_are_weighted(tmp_path):
+    code, figures, log = measure(tmp_path, bits=pattern(62), code=124)
+    assert code == 0, log
+    assert figures["code"] == 124
+
+
+def test_worst_vcm_error_follows_the_decision(tmp_path):
+    code, figures, log = measure(tmp_path, bits=pattern(62), code=62, vcm_one=1e-3, vcm_zero=3e-3)
+    assert code == 0, log
+    assert figures["vcm_error_one_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["vcm_error_zero_mv"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_falling_output_raises_mu_eff(tmp_path):
+    code, figures, log = measure(tmp_path, bits=pattern(62), code=62, out=(0.40, 0.30))
+    assert code == 0, log
+    assert figures["mu_eff"] == pytest.approx((62 + CINT * 0.1 / 1.25) / CYCLES, rel=1e-4)
+
+
+def test_missing_done_fails(tmp_path):
+    code, figures, log = measure(tmp_path, bits=pattern(62), code=62, done=False)
+    assert code != 0
+    assert "code_error_counts" not in figures
+    assert "no DONE pulse" in log
+
+
+def test_one_branch_only_fails(tmp_path):
+    code, figures, log = measure(tmp_path, bits=[1] * CYCLES, code=128)
+    assert code != 0
+    assert "code_error_counts" not in figures
