@@ -32,22 +32,35 @@ let stops[0] = 40e-6
 let stops[1] = 150e-6
 
 * The settling time is the last sample outside the 2 % band, so a slow drift
-* or a late glitch counts against it.
+* or a late glitch counts against it. A current still outside the band among
+* the last 20 samples, which set the final value, has not settled at all.
+* A run that stops early still leaves a plot, and a failed read keeps the
+* vector of the run before, so the length and end time of each are checked.
 let r = 0
 while r lt 2
   let rnow = ramps[r]
   let snow = stops[r]
   alterparam ramp = $&rnow
   reset
+  let current = 0
+  let t = 0
   tran 20n $&snow 0 50n
   set p = $curplot
   setplot const
   let current = {$p}.i(Viref)
   let t = {$p}.time
   let n = length(t)
+  if length(current) ne n or t[n-1] lt 0.999 * snow
+    echo "bias bench: no complete run for the ramp of $&rnow s, no figures"
+    quit 1
+  end
   let final[r] = mean(current[n-20,n-1])
   let outside = abs(current - final[r]) gt 0.02 * final[r]
   let last = vecmax(outside * vector(n))
+  if last ge n - 20
+    echo "bias bench: no settled current for the ramp of $&rnow s, no figures"
+    quit 1
+  end
   let settle[r] = t[last] - rnow
   if settle[r] lt 0
     let settle[r] = 0

@@ -43,6 +43,7 @@ set num_threads=1
 setplot const
 let alpha = 12
 let failed = 0
+let missing = 1e30
 let mu = vector(64)
 let iqa = vector(64)
 let supply = vector(7) * 0.06 + 1.62
@@ -51,20 +52,31 @@ let iqas = vector(7)
 let ratios = vector(7)
 
 * Every result is kept in the const plot, because each op opens a new plot
-* and hides the vectors of the one before.
+* and hides the vectors of the one before. A failed op or a missing node
+* leaves a vector as it was, so every value read is preset to the sentinel 1e30
+* and checked.
 
 * corner temperature and local slope of mu at word 32
+let tc = missing
+let vbe32 = missing
+let dvbe32 = missing
+let icore32 = missing
 op
 set p = $curplot
 setplot const
 let tc = {$p}.v(tnode)
-let tk = tc + 273.15
 let vbe32 = {$p}.v(vea)
 let dvbe32 = {$p}.v(veb) - vbe32
-let dvbe_ideal = 8.617333e-5 * tk * ln(8)
-let iqa32 = @q.xc.xqa.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
 let icore32 = -{$p}.i(Vcore)
+if tc ge missing or vbe32 ge missing or dvbe32 ge missing or icore32 ge missing
+  echo "core bench: no operating point at word 32"
+  quit 1
+end
+let tk = tc + 273.15
+let dvbe_ideal = 8.617333e-5 * tk * ln(8)
 let tnext = tc + 1
+let mu_hot = missing
+let mu_cold = missing
 option temp = $&tnext
 op
 set p = $curplot
@@ -77,7 +89,7 @@ set p = $curplot
 setplot const
 let mu_cold = alpha * ({$p}.v(veb) - {$p}.v(vea)) / ({$p}.v(vea) + alpha * ({$p}.v(veb) - {$p}.v(vea)))
 let dmudt = (mu_hot - mu_cold) / 2
-if dmudt le 0
+if mu_hot ge missing or mu_cold ge missing or dmudt le 0
   let failed = 1
 end
 option temp = $&tc
@@ -87,6 +99,9 @@ let c = 0
 while c lt 64
   alterparam word = $&c
   reset
+  let vbe = missing
+  let dvbe = missing
+  let iqa[c] = missing
   op
   set p = $curplot
   setplot const
@@ -94,7 +109,7 @@ while c lt 64
   let dvbe = {$p}.v(veb) - vbe
   let mu[c] = alpha * dvbe / (vbe + alpha * dvbe)
   let iqa[c] = @q.xc.xqa.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
-  if vbe lt 0.3 or vbe gt 1.0 or dvbe lt 0.02 or dvbe gt 0.1
+  if vbe lt 0.3 or vbe gt 1.0 or dvbe lt 0.02 or dvbe gt 0.1 or iqa[c] ge missing
     let failed = 1
   end
   let c = c + 1
@@ -112,6 +127,10 @@ while k lt 7
   let vnow = supply[k]
   alterparam vsup = $&vnow
   reset
+  let vbe = missing
+  let dvbe = missing
+  let ia = missing
+  let ib = missing
   op
   set p = $curplot
   setplot const
@@ -122,7 +141,7 @@ while k lt 7
   let ib = @q.xc.xqb.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
   let iqas[k] = ia
   let ratios[k] = ib / ia
-  if dvbe lt 0.02 or dvbe gt 0.1
+  if dvbe lt 0.02 or dvbe gt 0.1 or ia ge missing or ib ge missing
     let failed = 1
   end
   let k = k + 1
@@ -135,7 +154,7 @@ if iqa[0] le 0 or iqa[63] le iqa[0] or trim_down le 0 or trim_up le 0
   let failed = 1
 end
 if failed gt 0
-  echo "core bench: an operating point is out of range, no figures"
+  echo "core bench: an operating point failed or is out of range, no figures"
   quit 1
 end
 

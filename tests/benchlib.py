@@ -42,3 +42,12 @@ def run_deck(tmp_path, circuit, control):
             except ValueError:
                 pass
     return result.returncode, figures, result.stdout + result.stderr
+
+
+def unsolvable(condition):
+    """Netlist lines that leave no solution while `condition` holds, so the analysis fails there.
+
+    KCL at the node reads v/1G + 1u*(1 + v^2) = 0, which has no real root.
+    """
+    return ["Rstuck stuck 0 1e9",
+            f"Bstuck stuck 0 I=(({condition}) ? 1 : 0)*(1e-6 + 1e-6*v(stuck)*v(stuck))"]

@@ -1,0 +1,129 @@
+import pytest
+
+from benchlib import control_block, pwl, run_deck, unsolvable
+
+# ramps and run lengths of the bench
+FAST, SLOW = 1e-6, 100e-6
+STOPS = {FAST: 40e-6, SLOW: 150e-6}
+# final currents 1 % apart, inside the bench's 2 % match
+FINALS = {FAST: 0.4e-6, SLOW: 0.404e-6}
+EDGE = 1e-9
+
+
+def settling(ramp, delay, final=None, glitch=None, ripple=None):
+    """Bias current that rises during the ramp and settles `delay` after its end.
+
+    glitch is (start, width, relative height) after the ramp's end, and ripple
+    (relative swing, half period) rings from the next whole half period until
+    the run stops.
+    """
+    final = FINALS[ramp] if final is None else final
+    settled = ramp + delay
+    points = [(0, 0), (settled, 0.9 * final), (settled + EDGE, final)]
+    if glitch:
+        start, width, height = glitch
+        points += [(ramp + start, final), (ramp + start + EDGE, final * (1 + height)),
+                   (ramp + start + width, final * (1 + height)),
+                   (ramp + start + width + EDGE, final)]
+    if ripple:
+        swing, half = ripple
+        for step in range(int(points[-1][0] / half) + 1, round(STOPS[ramp] / half)):
+            level = final * (1 + swing * (-1) ** step)
+            points += [(step * half, points[-1][1]), (step * half + EDGE, level)]
+    points.append((STOPS[ramp], points[-1][1]))
+    return pwl([(time, value * 1e6) for time, value in points])
+
+
+def circuit(fast, slow, leave_out=(), stuck=None):
+    lines = [
+        ".param vsup=1.8 ramp=1u",
+        ".param is_fast={ramp < 10u ? 1 : 0}",
+        f"Vfast fast 0 {fast}",
+        f"Vslow slow 0 {slow}",
+        "Bload 0 load I=1e-6*({is_fast}*v(fast) + (1 - {is_fast})*v(slow))",
+        "Viref load 0 0",
+        "Rload load 0 1meg",
+    ]
+    if stuck:
+        lines += unsolvable(stuck)
+    return "\n".join(line for line in lines if line.split()[0] not in leave_out)
+
+
+def measure(tmp_path, fast, slow, **options):
+    return run_deck(tmp_path, circuit(fast, slow, **options), control_block("bias.sp"))
+
+
+@pytest.mark.parametrize("fast_delay, slow_delay", [(3e-6, 7e-6), (6e-6, 2e-6)])
+def test_known_startup_times(tmp_path, fast_delay, slow_delay):
+    code, figures, log = measure(tmp_path, settling(FAST, fast_delay), settling(SLOW, slow_delay))
+    assert code == 0, log
+    assert figures["startup_fast_ramp_us"] == pytest.approx(fast_delay * 1e6, abs=1e-3)
+    assert figures["startup_slow_ramp_us"] == pytest.approx(slow_delay * 1e6, abs=1e-3)
+    assert figures["startup_time_us"] == pytest.approx(max(fast_delay, slow_delay) * 1e6, abs=1e-3)
+    assert figures["iref_ua"] == pytest.approx(FINALS[SLOW] * 1e6, rel=1e-3)
+
+
+def test_settled_within_the_ramp_reads_zero(tmp_path):
+    code, figures, log = measure(tmp_path, settling(FAST, 2e-6), settling(SLOW, -20e-6))
+    assert code == 0, log
+    assert figures["startup_slow_ramp_us"] == 0
+    assert figures["startup_time_us"] == pytest.approx(2, abs=1e-3)
+
+
+def test_late_glitch_counts(tmp_path):
+    fast = settling(FAST, 2e-6, glitch=(15e-6, 0.5e-6, 0.03))
+    code, figures, log = measure(tmp_path, fast, settling(SLOW, 4e-6))
+    assert code == 0, log
+    assert figures["startup_fast_ramp_us"] == pytest.approx(15.5, abs=1e-3)
+    assert figures["startup_time_us"] == pytest.approx(15.5, abs=1e-3)
+
+
+def test_glitch_inside_the_band_is_ignored(tmp_path):
+    fast = settling(FAST, 2e-6, glitch=(15e-6, 0.5e-6, 0.015))
+    code, figures, log = measure(tmp_path, fast, settling(SLOW, 4e-6))
+    assert code == 0, log
+    assert figures["startup_fast_ramp_us"] == pytest.approx(2, abs=1e-3)
+
+
+def test_slow_ringing_reads_to_its_last_swing(tmp_path):
+    # Both runs end on the low swing, 5 % under the peaks, which sets the final value.
+    fast = settling(FAST, 2e-6, ripple=(0.05, 1e-6))
+    slow = settling(SLOW, 4e-6, ripple=(0.05, 1e-6))
+    code, figures, log = measure(tmp_path, fast, slow)
+    assert code == 0, log
+    assert figures["startup_fast_ramp_us"] == pytest.approx(38, abs=1e-3)
+    assert figures["startup_slow_ramp_us"] == pytest.approx(49, abs=1e-3)
+    assert figures["startup_time_us"] == pytest.approx(49, abs=1e-3)
+    assert figures["iref_ua"] == pytest.approx(0.95 * FINALS[SLOW] * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("ringing", ["fast", "slow"])
+def test_ringing_to_the_end_fails(tmp_path, ringing):
+    ripple = {ringing: (0.05, 0.2e-6)}
+    fast = settling(FAST, 2e-6, ripple=ripple.get("fast"))
+    slow = settling(SLOW, 4e-6, ripple=ripple.get("slow"))
+    code, figures, log = measure(tmp_path, fast, slow)
+    assert code != 0, log
+    assert "startup_time_us" not in figures
+    assert "no settled current" in log
+
+
+@pytest.mark.parametrize("slow_final", [0, 0.95 * FINALS[FAST]], ids=["stopped", "other_state"])
+def test_different_final_state_fails(tmp_path, slow_final):
+    slow = settling(SLOW, 4e-6, final=slow_final)
+    code, figures, log = measure(tmp_path, settling(FAST, 2e-6), slow)
+    assert code != 0, log
+    assert "startup_time_us" not in figures
+    assert "no running state" in log
+
+
+@pytest.mark.parametrize("options", [
+    dict(leave_out=["Viref"]),
+    dict(stuck="time > 20u"),
+    dict(stuck="{is_fast} == 0 && time > 120u"),
+], ids=["viref", "fast_run_stops", "slow_run_stops"])
+def test_missing_input_fails(tmp_path, options):
+    code, figures, log = measure(tmp_path, settling(FAST, 2e-6), settling(SLOW, 4e-6), **options)
+    assert code != 0, log
+    assert "startup_time_us" not in figures
+    assert "no complete run" in log

@@ -1,0 +1,164 @@
+import math
+
+import pytest
+
+from benchlib import control_block, run_deck, unsolvable
+
+# VEA + alpha*dVBE is held at VREF, so mu = alpha*dVBE/VREF and a reading
+# shift in C is a dVBE shift of PTAT volts per kelvin.
+ALPHA = 12
+VREF = 1.2
+PTAT = 1.8e-4
+TEMP = 40
+LSB = 0.2                      # reading shift per trim word, C
+JUMP = 0.1                     # extra shift from the jump word on, C
+CURVE = 0.5                    # reading against supply, C/V^2
+UNIT = 0.2e-6                  # QA emitter current at word 0
+UNIT_CURVE = 0.05              # per V^2
+RATIO = 8
+RATIO_CURVE = 0.02             # per V^2
+CORE_LOAD = 360e3
+NOMINAL = 1.8
+SUPPLIES = [1.62 + 0.06 * k for k in range(7)]
+
+SHIFTS = {
+    "rising": "word",
+    "upper_reversed": "(word <= 32 ? word : 64 - word)",
+    "lower_reversed": "(word >= 32 ? word : 64 - word)",
+}
+
+
+def other_root(end):
+    return SUPPLIES[-1] if end == "low" else SUPPLIES[0]
+
+
+def shape(end, supply):
+    """A parabola that is zero at the nominal supply and steepest at one end of the sweep."""
+    return (supply - NOMINAL) * (supply - other_root(end))
+
+
+def shape_text(end):
+    # scaled by the word, so that a sweep at another word than 32 reads differently
+    return f"(vsup - {NOMINAL})*(vsup - {other_root(end)})*word/32"
+
+
+def circuit(jump_word=10, jump=JUMP, lsb=LSB, shift="rising", ptat_sign=1, mu_end="low",
+            unit_end="high", ratio_end="low", vea_error="0", leave_out=(), stuck=None):
+    lines = [
+        f".param vsup={NOMINAL} word=32",
+        f".param shift={{{lsb}*{SHIFTS[shift]} + {jump}*(word >= {jump_word} ? 1 : 0)}}",
+        f".param mu_shape={{{shape_text(mu_end)}}}",
+        f".param unit_shape={{{shape_text(unit_end)}}}",
+        f".param ratio_shape={{{shape_text(ratio_end)}}}",
+        f".temp {TEMP}",
+        ".option reltol=1e-6",
+        "Vcore vcore 0 {vsup}",
+        f"Rcore vcore 0 {CORE_LOAD}",
+        "Btemp tnode 0 V=temper",
+        f"Bdvbe dvbe 0 V={PTAT}*({TEMP + 273.15} + {ptat_sign}*(temper - {TEMP}) - {{shift}}"
+        f" + {CURVE}*{{mu_shape}})",
+        f"Bvea vea 0 V={VREF} - {ALPHA}*v(dvbe) + {vea_error}",
+        f"Bveb veb 0 V={VREF} - {ALPHA - 1}*v(dvbe)",
+        ".subckt pnp c b e",
+        "Qsky130_fd_pr__pnp_05v5_w3p40l3p40 c b e fakepnp",
+        ".ends pnp",
+        ".subckt emitters",
+        "XQA 0 0 ea pnp",
+        "XQB 0 0 eb pnp",
+        f"Bia 0 ea I={UNIT}*(1 + {{word}}/32)*(1 + {UNIT_CURVE}*{{unit_shape}})",
+        f"Bib 0 eb I={RATIO * UNIT}*(1 + {{word}}/32)*(1 + {UNIT_CURVE}*{{unit_shape}})"
+        f"*(1 + {RATIO_CURVE}*{{ratio_shape}})",
+        ".ends emitters",
+        "XC emitters",
+        ".model fakepnp pnp (is=1e-16 bf=100)",
+    ]
+    if stuck:
+        lines += unsolvable(stuck)
+    return "\n".join(line for line in lines if line.split()[0] not in leave_out)
+
+
+def measure(tmp_path, **options):
+    return run_deck(tmp_path, circuit(**options), control_block("core.sp"))
+
+
+def steepest(values):
+    return max(abs(b - a) for a, b in zip(values, values[1:])) / 0.06
+
+
+def expected(jump_word=10, jump=JUMP, mu_end="low", unit_end="high", ratio_end="low"):
+    kelvin = TEMP + 273.15
+    readings = [CURVE * shape(mu_end, supply) for supply in SUPPLIES]
+    units = [2 * UNIT * (1 + UNIT_CURVE * shape(unit_end, supply)) for supply in SUPPLIES]
+    ratios = [RATIO * (1 + RATIO_CURVE * shape(ratio_end, supply)) for supply in SUPPLIES]
+    shift32 = LSB * 32 + jump * (jump_word <= 32)
+    return {
+        "trim_down_c": shift32,
+        "trim_up_c": LSB * 31 + jump * (jump_word > 32),
+        "trim_step_c": max(LSB, abs(LSB + jump)),
+        "supply_sensitivity_c_per_v": steepest(readings),
+        "unit_current_slope_pct_per_v": 100 * steepest(units) / (sum(units) / len(units)),
+        "current_ratio_slope_pct_per_v": 100 * steepest(ratios) / (sum(ratios) / len(ratios)),
+        "dvbe_mv": 1e3 * PTAT * (kelvin - shift32),
+        "dvbe_ideal_mv": 1e3 * 8.617333e-5 * kelvin * math.log(8),
+        "unit_current_w0_ua": 1e6 * UNIT,
+        "unit_current_w32_ua": 1e6 * UNIT * 2,
+        "unit_current_w63_ua": 1e6 * UNIT * (1 + 63 / 32),
+        "core_current_w32_ua": 1e6 * NOMINAL / CORE_LOAD,
+    }
+
+
+def check(figures, answers):
+    for name, value in answers.items():
+        assert figures.get(name) == pytest.approx(value, rel=1e-3), name
+
+
+def test_known_figures(tmp_path):
+    code, figures, log = measure(tmp_path)
+    assert code == 0, log
+    check(figures, expected())
+
+
+def test_worst_cases_moved(tmp_path):
+    # a backward jump late in the word range, and each supply slope at the other end
+    options = dict(jump_word=50, jump=-0.5, mu_end="high", unit_end="low", ratio_end="high")
+    code, figures, log = measure(tmp_path, **options)
+    assert code == 0, log
+    check(figures, expected(**options))
+
+
+# The last case keeps both trim readings positive, so only the sign of the
+# temperature slope can stop it.
+@pytest.mark.parametrize("options", [
+    dict(shift="upper_reversed"),
+    dict(shift="lower_reversed"),
+    dict(ptat_sign=-1, lsb=-LSB, jump=-JUMP),
+], ids=["trim_up", "trim_down", "temperature"])
+def test_reversed_sign_fails(tmp_path, options):
+    code, figures, log = measure(tmp_path, **options)
+    assert code != 0, log
+    assert not figures
+
+
+FIRST_POINT = "no operating point at word 32"
+ANY_POINT = "an operating point failed or is out of range"
+
+
+@pytest.mark.parametrize("options, message", [
+    (dict(leave_out=["Btemp"]), FIRST_POINT),
+    (dict(leave_out=["Bvea"]), FIRST_POINT),
+    (dict(leave_out=["Bveb"]), FIRST_POINT),
+    (dict(leave_out=["Vcore"]), FIRST_POINT),
+    (dict(leave_out=["XQA", "Bia"]), ANY_POINT),
+    (dict(leave_out=["XQB", "Bib"]), ANY_POINT),
+    (dict(stuck=f"temper > {TEMP + 0.5}"), ANY_POINT),
+    (dict(stuck=f"temper < {TEMP - 0.5}"), ANY_POINT),
+    (dict(stuck="{word} == 40"), ANY_POINT),
+    (dict(stuck="{vsup} > 1.95"), ANY_POINT),
+    (dict(vea_error="({word} == 20 ? 0.6 : 0)"), ANY_POINT),
+], ids=["temperature", "vea", "veb", "supply", "qa", "qb", "hot", "cold", "word", "sweep",
+        "vea_range"])
+def test_missing_or_garbled_input_fails(tmp_path, options, message):
+    code, figures, log = measure(tmp_path, **options)
+    assert code != 0, log
+    assert not figures
+    assert message in log
