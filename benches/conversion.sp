@@ -8,6 +8,11 @@
 .param alpha=12
 .param ncycles=128
 
+* Nominal gain and offset of T = A mu + B: the core's DC ratio at tt and word 32,
+* fitted through 0 and 70 C. A trimmed part uses its own A and B.
+.param a_nominal=635.5
+.param b_nominal=-290.3
+
 * sensor and its supply
 Xdut vdda 0 clk rst trim0 trim1 trim2 trim3 trim4 trim5 bs sensor
 Vdda vdda 0 {vdd}
@@ -37,7 +42,7 @@ aadc [clk rstnsrc bs lengthsrc lengthsrc] [clk_d rstn_d bs_d length1_d length0_d
 .model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 acounter [clk_d rstn_d bs_d length1_d length0_d]
 + [rst_d code13_d code12_d code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d done_d] counter
-.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control.vvp"]
+.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control.vvp"] delay=300p
 adac [rst_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d done_d]
 + [rstlogic code8 code7 code6 code5 code4 code3 code2 code1 code0 done] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
@@ -51,12 +56,17 @@ Vpar_release par_release 0 {trelease}
 Vpar_cint par_cint 0 {cint_cu}
 Vpar_alpha par_alpha 0 {alpha}
 Vpar_n par_n 0 {ncycles}
+Vpar_a par_a 0 {a_nominal}
+Vpar_b par_b 0 {b_nominal}
 
 .save v(vdda) v(clk) v(bs) v(done) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .save v(xdut.vea) v(xdut.veb) v(xdut.vcm) v(xdut.out) v(xdut.ph1) v(xdut.ph1d) v(xdut.ph2d) i(vdda)
-.save v(par_release) v(par_cint) v(par_alpha) v(par_n)
+.save v(par_release) v(par_cint) v(par_alpha) v(par_n) v(par_a) v(par_b)
 
-.tran 2n {trelease+(ncycles+1.8)*tclk} 0 5n
+* The StrongARM regenerates in a few ns: longer steps leave it metastable in
+* simulation and miscount.
+.option method=gear
+.tran 0.25n {trelease+(ncycles+1.8)*tclk} 0 0.25n
 
 .control
 run
@@ -204,8 +214,12 @@ let vbe_mv = vbe*1e3
 let dvbe_mv = dvbe*1e3
 let vcm_error_one_mv = vcm_one*1e3
 let vcm_error_zero_mv = vcm_zero*1e3
+let reading_c = v(par_a)[0]*code/n + v(par_b)[0]
+let reading_fine_c = v(par_a)[0]*mu_eff + v(par_b)[0]
 
 echo "code = $&code"
+echo "reading_c = $&reading_c"
+echo "reading_fine_c = $&reading_fine_c"
 echo "ones_sampled = $&ones"
 echo "code_error_counts = $&code_error_counts"
 echo "supply_current_ua = $&supply_current_ua"

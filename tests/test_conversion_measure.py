@@ -57,6 +57,8 @@ def circuit(bits, code, done=True, vcm_one=2e-3, vcm_zero=1e-3, out=(0.30, 0.40)
         f"Vpar_cint par_cint 0 {CINT}",
         f"Vpar_alpha par_alpha 0 {ALPHA}",
         f"Vpar_n par_n 0 {CYCLES}",
+        "Vpar_a par_a 0 600",
+        "Vpar_b par_b 0 -270",
     ]
     if done:
         lines.append(f"Vdone done 0 {pwl([(0, 0), (end, 0), (end + 1e-9, 1.8)])}")
@@ -85,6 +87,8 @@ def test_known_conversion(tmp_path):
     assert figures["code_error_counts"] == pytest.approx(62 - CYCLES * mu, abs=1e-3)
     assert figures["mu_eff"] == pytest.approx((62 - CINT * 0.1 / 1.25) / CYCLES, rel=1e-4)
     assert figures["supply_current_ua"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["reading_c"] == pytest.approx(600 * 62 / CYCLES - 270, abs=1e-3)
+    assert figures["reading_fine_c"] == pytest.approx(600 * figures["mu_eff"] - 270, abs=1e-3)
     assert figures["vbe_mv"] == pytest.approx(650, rel=1e-4)
     assert figures["dvbe_mv"] == pytest.approx(50, rel=1e-3)
     assert figures["first_bs"] == bits[0]
