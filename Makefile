@@ -4,11 +4,11 @@ PYTHON ?= python3
 BUILD  := build
 JOBS   ?= $(shell nproc)
 
-.PHONY: all deps tables plots size rtl test signoff conversion clean
+.PHONY: all deps tables plots size rtl steps test signoff conversion clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: deps tables rtl
+all: deps tables rtl steps
 
 # packages for a fresh machine
 deps: $(BUILD)/.deps
@@ -38,6 +38,13 @@ rtl: $(BUILD)/rtl/control.vvp
 $(BUILD)/rtl/control.vvp: rtl/control.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# time-step hints for the conversion bench
+steps: $(BUILD)/benches/decision_steps.inc
+
+$(BUILD)/benches/decision_steps.inc: benches/decision_steps.py
+	mkdir -p $(dir $@)
+	$(PYTHON) $< --out $@
 
 # unit tests, then every sign-off configuration in full
 test: all

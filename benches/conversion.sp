@@ -63,10 +63,11 @@ Vpar_b par_b 0 {b_nominal}
 .save v(xdut.vea) v(xdut.veb) v(xdut.vcm) v(xdut.out) v(xdut.ph1) v(xdut.ph1d) v(xdut.ph2d) i(vdda)
 .save v(par_release) v(par_cint) v(par_alpha) v(par_n) v(par_a) v(par_b)
 
-* The StrongARM regenerates in a few ns: longer steps leave it metastable in
-* simulation and miscount.
+* Steps of 0.25 ns through each comparator decision and up to 5 ns elsewhere. The
+* breakpoints assume the clock above (falling edges at 1 us plus whole periods).
+.include $ROOT/build/benches/decision_steps.inc
 .option method=gear
-.tran 0.25n {trelease+(ncycles+1.8)*tclk} 0 0.25n
+.tran 0.25n {trelease+(ncycles+1.8)*tclk} 0 5n
 
 .control
 run
