@@ -60,7 +60,7 @@ Vpar_a par_a 0 {a_nominal}
 Vpar_b par_b 0 {b_nominal}
 
 .save v(vdda) v(clk) v(bs) v(done) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.save v(xdut.vea) v(xdut.veb) v(xdut.vcm) v(xdut.out) v(xdut.ph1) v(xdut.ph1d) v(xdut.ph2d) i(vdda)
+.save v(xdut.vea) v(xdut.veb) v(xdut.vcm) v(xdut.out) v(xdut.ph1) v(xdut.ph2) i(vdda)
 .save v(par_release) v(par_cint) v(par_alpha) v(par_n) v(par_a) v(par_b)
 
 * Steps of 0.25 ns through each comparator decision and up to 5 ns elsewhere. The
@@ -129,36 +129,33 @@ while k lt n
   let tk = tfirst + k*period
   let tprev = tk - period/2
   let decision = missing
-  let tph1d = missing
   let tph1 = missing
-  let tph2d = missing
+  let tph2 = missing
   meas tran decision find v(bs) at=$&tk
-  meas tran tph1d when v(xdut.ph1d)=$&vhalf fall=1 from=$&tprev
   meas tran tph1 when v(xdut.ph1)=$&vhalf fall=1 from=$&tprev
-  meas tran tph2d when v(xdut.ph2d)=$&vhalf fall=1 from=$&tk
+  meas tran tph2 when v(xdut.ph2)=$&vhalf fall=1 from=$&tk
   if decision ge missing
     echo "conversion: no decision in cycle $&k"
-    quit 1
-  end
-  if tph1d ge missing
-    echo "conversion: no PH1D edge in cycle $&k"
     quit 1
   end
   if tph1 ge missing
     echo "conversion: no PH1 edge in cycle $&k"
     quit 1
   end
-  if tph2d ge missing
-    echo "conversion: no PH2D edge in cycle $&k"
+  if tph2 ge missing
+    echo "conversion: no PH2 edge in cycle $&k"
     quit 1
   end
-  let tsample = tph1d - 1n
-  let tlate = tph2d - 1n
+
+  * The right plates open first, so a packet's charge is fixed at the end of PH1
+  * and PH2. VEA is read there and not at the end of PH1D, by which time the
+  * right-plate switch's channel charge has already moved it.
+  let tsample = tph1 - 3n
+  let tlate = tph2 - 3n
   let tquiet = tprev - 20n
-  let tplates = tph1 - 3n
   meas tran vea find v(xdut.vea) at=$&tsample
   meas tran veb find v(xdut.veb) at=$&tlate
-  meas tran vcm_end find v(xdut.vcm) at=$&tplates
+  meas tran vcm_end find v(xdut.vcm) at=$&tsample
   meas tran vcm_quiet find v(xdut.vcm) at=$&tquiet
   let vcm_error = abs(vcm_end - vcm_quiet)
   if decision gt vhalf

@@ -19,30 +19,26 @@ def pattern(ones):
 
 
 def circuit(bits, code, done=True, vcm_one=2e-3, vcm_zero=1e-3, out=(0.30, 0.40)):
-    ph1, ph1d, ph2d, bs, vea, veb, vcm = [], [], [], [], [], [], []
+    ph1, ph2, bs, vea, veb, vcm = [], [], [], [], [], []
     for k in range(-2, CYCLES + 2):
         edge = FIRST + k * PERIOD                  # rising clock edge, PH2 starts
         low = edge - PERIOD / 2                    # falling edge, PH1 starts
         ph1 += [(low + 10e-9, 0), (low + 12e-9, 1.8), (edge - 10e-9, 1.8), (edge - 8e-9, 0)]
-        ph1d += [(low + 50e-9, 0), (low + 52e-9, 1.8), (edge - 5e-9, 1.8), (edge - 3e-9, 0)]
-        start = edge + 20e-9
-        ph2d += [(start, 0), (start + 2e-9, 1.8), (edge + PERIOD / 2 - 5e-9, 1.8),
-                 (edge + PERIOD / 2 - 3e-9, 0)]
+        end = edge + PERIOD / 2
+        ph2 += [(edge + 10e-9, 0), (edge + 12e-9, 1.8), (end - 10e-9, 1.8), (end - 8e-9, 0)]
         bit = bits[k] if 0 <= k < CYCLES else 0
         bs += [(low + 30e-9, bs[-1][1] if bs else 0), (low + 32e-9, 1.8 * bit)]
-        # VEA holds its value only near the end of PH1D, VEB near the end of PH2D
-        vea += [(edge - 40e-9, 0.5), (edge - 38e-9, VEA), (edge, VEA), (edge + 2e-9, 0.5)]
-        veb += [(edge + PERIOD / 2 - 40e-9, 0.8), (edge + PERIOD / 2 - 38e-9, VEB),
-                (edge + PERIOD / 2, VEB), (edge + PERIOD / 2 + 2e-9, 0.8)]
+        # VEA holds its value only near the end of PH1, VEB near the end of PH2
+        vea += [(edge - 40e-9, 0.5), (edge - 38e-9, VEA), (edge - 9e-9, VEA), (edge - 7e-9, 0.5)]
+        veb += [(end - 40e-9, 0.8), (end - 38e-9, VEB), (end - 9e-9, VEB), (end - 7e-9, 0.8)]
         bump = vcm_one if bit else vcm_zero
-        vcm += [(edge - 200e-9, 0.3), (edge - 198e-9, 0.3 + bump), (edge - 6e-9, 0.3 + bump),
-                (edge - 4e-9, 0.3)]
+        vcm += [(edge - 200e-9, 0.3), (edge - 198e-9, 0.3 + bump), (edge - 10e-9, 0.3 + bump),
+                (edge - 8e-9, 0.3)]
     end = FIRST + CYCLES * PERIOD
     lines = [
         ".subckt fake vdda vss",
         f"Vph1 ph1 vss {pwl(ph1)}",
-        f"Vph1d ph1d vss {pwl(ph1d)}",
-        f"Vph2d ph2d vss {pwl(ph2d)}",
+        f"Vph2 ph2 vss {pwl(ph2)}",
         f"Vvea vea vss {pwl(vea)}",
         f"Vveb veb vss {pwl(veb)}",
         f"Vvcm vcm vss {pwl(vcm)}",
