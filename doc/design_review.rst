@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reading and hand
-calculation against the kit's model cards. A second reading of the plan and
-the specification added the cases S1 to S3. Every case that held is listed
+One review round was held on the plan before any design work, by reading and
+hand calculation against the kit's model cards. A second reading of the plan
+and the specification added the cases S1 to S3, each checked with the
+shortest simulation that could show it. Every case that held is listed
 below with the fix taken and the run that covers it. "Pending" means the part
 that covers the case is not built yet, and the case stands in the pending
 list (signoff/pending) until it is.
@@ -25,8 +26,9 @@ list (signoff/pending) until it is.
      - blocks function and trimmed error
      - BS steers both phases, so the idle capacitor never touches VEA. Cu is
        about 15 fF and the unit current 0.4 uA at word 32.
-     - Conversion bench at words 0, 32 and 63 with mu_eff against the core's
-       DC ratio (recorded in the datasheet, outside CI).
+     - Conversion bench at words 0, 32 and 63 at tt, outside CI, with mu_eff
+       against the core's DC ratio (datasheet). The other corners are
+       pending.
    * - R2
      - A 128-cycle code resolves about 5 C, so the function and agreement
        rows cannot see errors of a few tenths of a degree.
@@ -67,7 +69,8 @@ list (signoff/pending) until it is.
        reset is decided by offsets.
      - degrades code agreement
      - RST presets the latch, so the first decision is a one.
-     - Conversion bench prints the first BS after reset.
+     - Conversion bench prints the first BS after reset. The two seeds of
+       opposite OTA offset wait for the mismatch runs (pending).
    * - R8
      - A 128-cycle trim read carries up to 2.5 C of quantisation.
      - blocks trimmed error
@@ -91,13 +94,15 @@ list (signoff/pending) until it is.
      - blocks function if drawn at minimum size
      - NMOS switches of L 0.5 to 1 um and W/L of at least 4, sized at
        slow_cold.
-     - Sampling check through the switch at slow_cold.
+     - A scratch sampling check through the switch at ss, 0 C and 1.62 V
+       (typical R and C) settled within 1 uV. A bench for it is pending.
    * - R12
      - The current table did not add up, and the logic and word 63 were
        left out.
      - degrades margin against the 10 uA aim
      - Corrected budget, the logic estimate stated apart.
-     - Conversion bench at word 63 prints its supply current (datasheet).
+     - Conversion bench at word 63 at tt prints its supply current
+       (datasheet, outside CI).
    * - R13
      - With alpha = 10, VBE curvature leaves 0.38 C after trim.
      - degrades margin
@@ -138,7 +143,9 @@ list (signoff/pending) until it is.
      - The model trims at 1.8 V, freezes the word, A and B, and reads at
        1.62, 1.8 and 1.98 V, with the integrator's simulated supply
        dependence and a budget line.
-     - Model bench (pending).
+     - Conversion at 1.62, 1.8 and 1.98 V at tt and word 32 (schematic,
+       outside CI): the reading from mu_eff moves by 0.05 C. The model case
+       and the other corners are pending.
    * - S3
      - The trim budget took both insertion temperatures as exact. Errors of
        0.5 C in opposite directions extrapolate to 1.2 C at 0 C.

@@ -51,3 +51,10 @@ def unsolvable(condition):
     """
     return ["Rstuck stuck 0 1e9",
             f"Bstuck stuck 0 I=(({condition}) ? 1 : 0)*(1e-6 + 1e-6*v(stuck)*v(stuck))"]
+
+
+def netlist(lines, leave_out=(), stuck=None):
+    """Joins synthetic netlist lines, less the named elements, with an optional failing node."""
+    if stuck:
+        lines = lines + unsolvable(stuck)
+    return "\n".join(line for line in lines if line.split()[0] not in leave_out)

@@ -1,6 +1,6 @@
 import pytest
 
-from benchlib import control_block, pwl, run_deck, unsolvable
+from benchlib import control_block, pwl, netlist, run_deck
 
 # ramps and run lengths of the bench
 FAST, SLOW = 1e-6, 100e-6
@@ -44,9 +44,7 @@ def circuit(fast, slow, leave_out=(), stuck=None):
         "Viref load 0 0",
         "Rload load 0 1meg",
     ]
-    if stuck:
-        lines += unsolvable(stuck)
-    return "\n".join(line for line in lines if line.split()[0] not in leave_out)
+    return netlist(lines, leave_out, stuck)
 
 
 def measure(tmp_path, fast, slow, **options):

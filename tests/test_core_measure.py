@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from benchlib import control_block, run_deck, unsolvable
+from benchlib import control_block, netlist, run_deck
 
 # VEA + alpha*dVBE is held at VREF, so mu = alpha*dVBE/VREF and a reading
 # shift in C is a dVBE shift of PTAT volts per kelvin.
@@ -72,9 +72,7 @@ def circuit(jump_word=10, jump=JUMP, lsb=LSB, shift="rising", ptat_sign=1, mu_en
         "XC emitters",
         ".model fakepnp pnp (is=1e-16 bf=100)",
     ]
-    if stuck:
-        lines += unsolvable(stuck)
-    return "\n".join(line for line in lines if line.split()[0] not in leave_out)
+    return netlist(lines, leave_out, stuck)
 
 
 def measure(tmp_path, **options):

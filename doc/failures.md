@@ -24,6 +24,26 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **trim_step misses 0.25 C (attempt 1 of the array).** The complementary array gives 0.318 C at fast_hot and 0.2500 C at tt, against the 0.25 C limit. The extra upward range needed for trim_up at slow_cold widens the steps. This is the first of the three planned array designs and stays in the pending list.
 
+## OTA
+
+**The input-range figure read 0.07 V at slow_cold.** It came from a follower-gain method that took common-mode gain for a loss of gain. Measured as loop gain at 10 Hz the margin above VCM is 0.16 V, and the OTA was not changed for it.
+
+**Phase margin dropped to 63.5 degrees at fast_hot.** The Miller capacitor had been cut from 140 to 120 fF for bandwidth at slow_cold. The nulling resistor was lengthened (about 143 kohm), which gives 76 degrees at fast_hot in the worst configuration.
+
+## Integrator
+
+**The dVBE transfer was 3% short at fast_hot.** When a left-plate switch opened at the end of PH1D, its channel charge pulled both plates of the now floating capacitor down, the right plate went below VSS and lost charge through its junctions. The left-plate switches went from W = 4 um to 2 um (W/L is still 4), and MIM ballast was put on the right plates (1 Cu on the VBE branch, 2 Cu on the dVBE branch).
+
+## Comparator and phases
+
+**The StrongARM sat at its metastable point in simulation.** With time steps of 1 to 5 ns, gear integration held the latch balanced and trapezoidal integration made it ring, so 8 of 23 decisions came out wrong at 1 ns. The comparator's tail was made weak (L = 4 um) and its clock edge slow, so a decision spans several steps, and the conversion bench steps at 0.25 ns through each decision. A first conversion bench with 0.25 ns steps everywhere did not finish in 30 minutes with five runs sharing the machine, so the short steps are now forced only in the first 60 ns of every PH1, by the corners of a PWL source that drives nothing but its own resistor. On a 24-cycle loop check at tt the two step plans gave the same count and mu_eff within 0.01%, in 58 s against 132 s.
+
+**A 9 mV input was decided the wrong way.** The two StrongARM outputs had unequal loads from the latch gates, which gave a dynamic offset. Equal inverters now load both outputs and feed a NAND latch.
+
+**The preset was lost at the end of the reset cycle.** RST fell before CMP, so the StrongARM's held decision overwrote the preset at slow_cold (13 ones, first step of -75 mV). RST now also holds the StrongARM in reset, and its release is stretched by a few ns with a long PMOS.
+
+**The phase delays came out near zero.** A stack of long PMOS devices held on precharges and gives almost no delay. PH1D's delay is set by a 20 fF MIM capacitor on the slow node.
+
 ## Benches
 
 **Comparisons in ngspice control blocks wrote files.** In a `let` or `if` line, `>` redirects the output, so `let x = a > b` wrote a file named b and gave the start-up figure 0 and the first decision 1.8. Comparisons now use gt, lt and eq.
@@ -31,5 +51,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Vectors made after an op vanished at the next op.** The core bench keeps its results in the const plot.
 
 **Trapezoidal integration glitched at the end of the start-up run.** The bias bench uses gear integration.
+
+**The sampled ratio read 1.1 counts above the core's DC ratio.** The conversion bench first read VEA at the end of PH1D and VEB at the end of PH2D. With bottom-plate sampling the right plates open first, so a packet's charge is fixed at the end of PH1 and PH2, and by the end of PH1D the right-plate switch's channel charge has already moved VEA by about 2 mV. At tt and word 32 that read mu = 0.5080 against the core's DC 0.4993, while mu_eff was 0.4986. VEA and VEB are now read just before PH1 and PH2 fall.
 
 **A failed measure kept its old value.** The conversion bench presets every measure to a sentinel and stops with an error when the sentinel survives, so no figure is printed from a stale value.
