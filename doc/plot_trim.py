@@ -88,14 +88,18 @@ def deck(corner):
         f".param vdd={corner['vdd']}",
         f".include {ROOT / 'cells' / 'bias.spice'}",
         f".include {ROOT / 'cells' / 'core.spice'}",
+        f".include {ROOT / 'cells' / 'integrator.spice'}",
         f".param vsup={{vdd}} word={NOMINAL}",
         *bits,
         "Vdd vdd 0 {vsup}",
         "XB vdd 0 iref vbn vcm bias",
         "XC vdd 0 iref trim0 trim1 trim2 trim3 trim4 trim5 vea veb core",
         *trims,
+        "* idle integrator as the DC load on VEA and VEB, as in the core bench",
+        "XI vdd 0 vea veb vcm vcm vcm 0 0 0 0 0 0 integrator",
     ]
-    mu = f"{ALPHA} * ({{$p}}.v(veb) - {{$p}}.v(vea)) / ({{$p}}.v(vea) + {ALPHA} * ({{$p}}.v(veb) - {{$p}}.v(vea)))"
+    dvbe = "({$p}.v(veb) - {$p}.v(vea))"
+    mu = f"{ALPHA} * {dvbe} / ({{$p}}.v(vea) + {ALPHA} * {dvbe})"
     control = f"""
 .control
 * A failed op leaves no new plot, so every result is preset to {MISSING:g}
@@ -203,6 +207,8 @@ def simulate(corner):
     try:
         result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True,
                                 text=True, stdin=subprocess.DEVNULL, timeout=1800)
+    except FileNotFoundError:
+        raise TrimError("ngspice not found") from None
     except subprocess.TimeoutExpired:
         raise TrimError(f"{name}: ngspice did not finish") from None
     (folder / "trim.log").write_text(result.stdout + result.stderr)
@@ -220,7 +226,8 @@ def plot(results, limits, out):
     figure, axis = plt.subplots(figsize=(6, 4.5), dpi=100)
     for name, (shift, _) in results.items():
         axis.plot(words, shift, marker=".", markersize=3, lw=1, label=name)
-    axis.axhline(limits["down"], color="grey", ls="--", lw=0.8, label="coverage")
+    coverage = f"coverage (+{limits['down']:g} / -{limits['up']:g} C)"
+    axis.axhline(limits["down"], color="grey", ls="--", lw=0.8, label=coverage)
     axis.axhline(-limits["up"], color="grey", ls="--", lw=0.8)
     axis.axvline(NOMINAL, color="grey", ls=":", lw=0.6)
     axis.set_xlabel("trim word", fontsize=9)
@@ -231,7 +238,8 @@ def plot(results, limits, out):
     figure, axis = plt.subplots(figsize=(6, 4.5), dpi=100)
     for name, (_, step) in results.items():
         axis.plot(words[1:], step, marker=".", markersize=3, lw=1, label=name)
-    axis.axhline(limits["step"], color="grey", ls="--", lw=0.8, label="limit")
+    axis.axhline(limits["step"], color="grey", ls="--", lw=0.8,
+                 label=f"limit ({limits['step']:g} C)")
     axis.set_ylim(bottom=0)
     axis.set_xlabel("trim word (step from the word below)", fontsize=9)
     axis.set_ylabel("reading step (C)", fontsize=9)
@@ -241,7 +249,7 @@ def plot(results, limits, out):
 
 def finish(figure, axis, path):
     axis.set_xlim(0, WORDS - 1)
-    axis.set_xticks(range(0, WORDS, 8))
+    axis.set_xticks([*range(0, WORDS - 1, 8), WORDS - 1])
     axis.grid(True, lw=0.3)
     axis.tick_params(labelsize=8)
     axis.legend(fontsize=7, loc="best")
@@ -279,7 +287,7 @@ def main():
           f"{'step (C)':>9}  words")
     for name, (shift, step) in results.items():
         figures = summary(shift, step)
-        print(f"{name:<10} {runs[name][1]:13.5e} {figures['down']:9.4f} {figures['up']:8.4f} "
+        print(f"{name:<10} {runs[name][1]:13.5e} {figures['down']:9.5f} {figures['up']:8.5f} "
               f"{figures['step']:9.5f}  {figures['word'] - 1} to {figures['word']}")
 
 

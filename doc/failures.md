@@ -22,7 +22,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The unit mirror ratio depended on current.** The unit diode was first sized from its own gm/ID target and came out much narrower than the unit sources, so the PMOS narrow-width effect made the unit current 15% low and distorted the trim range. The diode is now an exact copy of a unit source, and the scale is set by a 5:4 NMOS turnaround.
 
-**trim_step misses 0.25 C (attempt 1 of the array).** The complementary array gives 0.318 C at fast_hot and 0.2500 C at tt, against the 0.25 C limit. The extra upward range needed for trim_up at slow_cold widens the steps. This is the first of the three planned array designs and stays in the pending list.
+**trim_step misses 0.25 C (attempt 1 of the array).** The complementary array gives 0.318 C at fast_hot and 0.2500 C at tt, against the 0.25 C limit. Its steps are not geometric: they are largest at the ends of the range (words 0 to 1, then 62 to 63) and smallest near word 32, and the wide range that trim_down and trim_up need at slow_cold lifts both ends. At fast_hot 39 of the 63 steps are over the limit (doc/img/trim_step.png, from doc/plot_trim.py). This is the first of the three planned array designs and stays in the pending list.
 
 ## OTA
 
