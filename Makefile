@@ -25,8 +25,10 @@ $(BUILD)/gmid/.done: $(wildcard gmid/*.py) | deps
 	$(PYTHON) -m gmid sweep --out $(BUILD)/gmid --jobs $(JOBS)
 	touch $@
 
+# datasheet curves, committed with their generators
 plots: tables
 	$(PYTHON) -m gmid plot --out doc/img
+	$(PYTHON) doc/plot_trim.py --out doc/img
 
 # rewrite W and L from the sizing targets beside each device
 size: tables
