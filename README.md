@@ -44,7 +44,7 @@ On a fresh machine of the project's kind (Debian with ngspice 45, Icarus Verilog
     make conversion     # a 128-cycle conversion at tt: prints CODE and the reading
     make test           # unit tests, the size check and signoff run on every configuration
 
-Both install what they need first (scripts/setup: Debian and PyPI packages) and build the gm/ID tables and the counter from source. `make conversion` takes about 6 minutes.
+Both install what they need first (scripts/setup: Debian and PyPI packages) and build the gm/ID tables and the counter from source. `make conversion` takes about 9 minutes.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in the list of open items, signoff/pending, which CI prints after every run.
 

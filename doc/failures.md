@@ -52,6 +52,6 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Trapezoidal integration glitched at the end of the start-up run.** The bias bench uses gear integration.
 
-**The sampled ratio read 1.1 counts above the core's DC ratio.** The conversion bench first read VEA at the end of PH1D and VEB at the end of PH2D. With bottom-plate sampling the right plates open first, so a packet's charge is fixed at the end of PH1 and PH2, and by the end of PH1D the right-plate switch's channel charge has already moved VEA by about 2 mV. At tt and word 32 that read mu = 0.5080 against the core's DC 0.4993, while mu_eff was 0.4986. VEA and VEB are now read just before PH1 and PH2 fall.
+**The sampled ratio read 1.1 counts above the core's DC ratio.** The conversion bench first read VEA at the end of PH1D and VEB at the end of PH2D. With bottom-plate sampling the right plates open first, so a packet's charge is fixed at the end of PH1 and PH2, and by the end of PH1D the right-plate switch's channel charge has already moved VEA by about 2 mV. At tt and word 32 that read mu = 0.5080 against the core's DC 0.4993, while mu_eff was 0.4986. VEA and VEB are now read just before PH1 and PH2 fall. The same conversion (`make conversion`, tt, word 32, schematic) then read mu = 0.49934, code_error_counts = 0.085 and mu_eff = 0.49861.
 
 **A failed measure kept its old value.** The conversion bench presets every measure to a sentinel and stops with an error when the sentinel survives, so no figure is printed from a stale value.
