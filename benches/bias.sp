@@ -23,6 +23,7 @@ XCVCM vcm 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 set num_threads=1
 setplot const
 let settle = vector(2)
+let raw = vector(2)
 let final = vector(2)
 let ramps = vector(2)
 let ramps[0] = 1e-6
@@ -61,7 +62,11 @@ while r lt 2
     echo "bias bench: no settled current for the ramp of $&rnow s, no figures"
     quit 1
   end
-  let settle[r] = t[last] - rnow
+  * On a slow ramp the current reaches its band while the supply still
+  * rises, and follows it from there: that start-up time is 0, and the raw
+  * figure (negative, before the ramp's end) is printed beside it.
+  let raw[r] = t[last] - rnow
+  let settle[r] = raw[r]
   if settle[r] lt 0
     let settle[r] = 0
   end
@@ -80,6 +85,8 @@ let worst_us = vecmax(settle) * 1e6
 let iref_ua = final[1] * 1e6
 echo "startup_fast_ramp_us = $&fast_us"
 echo "startup_slow_ramp_us = $&slow_us"
+let slow_raw_us = raw[1] * 1e6
+echo "startup_slow_ramp_raw_us = $&slow_raw_us"
 echo "startup_time_us = $&worst_us"
 echo "iref_ua = $&iref_ua"
 .endc

@@ -134,7 +134,10 @@ list (signoff/pending) until it is.
      - The model takes the integrator's charge error from transistor
        simulations at several temperatures for each corner, and a row
        holds mu_eff to the model within a few tenths of a degree.
-     - Model and agreement benches (pending).
+     - Conversion at all three corners in CI (schematic, one temperature
+       each): mu_eff less the emitters' ratio is -0.00073 at tt, -0.00074
+       at slow_cold and -0.00062 at fast_hot, no sign of a short transfer.
+       The row and the model's input are pending (mu-eff-row).
    * - S2
      - A part trimmed at 1.8 V and read at 1.62 V keeps its word, A and B,
        and the integrator's supply dependence (gate coupling into SUM) can

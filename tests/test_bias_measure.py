@@ -65,22 +65,18 @@ def test_settled_within_the_ramp_reads_zero(tmp_path):
     code, figures, log = measure(tmp_path, settling(FAST, 2e-6), settling(SLOW, -20e-6))
     assert code == 0, log
     assert figures["startup_slow_ramp_us"] == 0
+    assert figures["startup_slow_ramp_raw_us"] == pytest.approx(-20, abs=1e-3)
     assert figures["startup_time_us"] == pytest.approx(2, abs=1e-3)
 
 
-def test_late_glitch_counts(tmp_path):
-    fast = settling(FAST, 2e-6, glitch=(15e-6, 0.5e-6, 0.03))
+@pytest.mark.parametrize("height, expected_us", [(0.03, 15.5), (0.015, 2)])
+def test_glitch_outside_the_band_counts(tmp_path, height, expected_us):
+    # A 3 % glitch at 15 us leaves the 2 % band and sets the time; a 1.5 % one does not.
+    fast = settling(FAST, 2e-6, glitch=(15e-6, 0.5e-6, height))
     code, figures, log = measure(tmp_path, fast, settling(SLOW, 4e-6))
     assert code == 0, log
-    assert figures["startup_fast_ramp_us"] == pytest.approx(15.5, abs=1e-3)
-    assert figures["startup_time_us"] == pytest.approx(15.5, abs=1e-3)
-
-
-def test_glitch_inside_the_band_is_ignored(tmp_path):
-    fast = settling(FAST, 2e-6, glitch=(15e-6, 0.5e-6, 0.015))
-    code, figures, log = measure(tmp_path, fast, settling(SLOW, 4e-6))
-    assert code == 0, log
-    assert figures["startup_fast_ramp_us"] == pytest.approx(2, abs=1e-3)
+    assert figures["startup_fast_ramp_us"] == pytest.approx(expected_us, abs=1e-3)
+    assert figures["startup_time_us"] == pytest.approx(max(expected_us, 4), abs=1e-3)
 
 
 def test_slow_ringing_reads_to_its_last_swing(tmp_path):

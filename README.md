@@ -35,7 +35,24 @@ Every MOS device is sized by the project's gm/ID tool (gmid/), from the target w
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (the transistor netlists of cells/ with estimated wire loads), from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-25 on a fresh clone of commit f5cdb4d (SIGNOFF OPEN, 8 of 21 rows met, the planted fault caught, 637 s wall time). Nothing is drawn or extracted yet, and the model is not built, so no figure comes from either.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| function_typical: code less 128 mu, counts | -2 to 2 | 0.085 | | | met |
+| function: the same at every corner, counts | -2 to 2 | 0.085 | -0.364 | 0.256 | met |
+| supply_current: average over 128 cycles, uA | at most 20 | 8.72 | | | met |
+| ota_stability: worst phase margin, deg | at least 60 | 79.5 | 81.3 | 76.0 | met |
+| bias_startup: worse of a 1 us and a 100 us ramp, us | at most 20 | 2.45 | 2.83 | 2.07 | met |
+| trim_down: reading shift, word 32 to 0, C | at least 5 | 6.73 | 5.71 | 8.58 | met |
+| trim_up: reading shift, word 32 to 63, C | at least 5 | 6.19 | 5.13 | 7.93 | met |
+| trim_step: largest step between adjacent words, C | at most 0.25 | 0.2500 | 0.213 | 0.318 | missed at fast_hot |
+| supply_sensitivity: core ratio against supply, C/V | at most 0.5 | 0.052 | 0.052 | 0.059 | met |
+| trimmed_error, trimmed_error_mismatch, code_noise | model rows | | | | not built (model) |
+| ratio_agreement, code_agreement | agreement rows | | | | not built (agreement bench) |
+| logic_bench, logic_reset, flow_* | logic rows | | | | not built (RTL bench, flow) |
+
+The trim rows are specified on the extracted core and run on the schematic until the core is drawn. Every row not met, and every part not built yet, is in signoff/pending with its reason; doc/datasheet.md has the other figures of the same run.
 
 ## Two commands
 
