@@ -176,5 +176,10 @@ echo "unit_current_w0_ua = $&iqa0_ua"
 echo "unit_current_w32_ua = $&iqa32_ua"
 echo "unit_current_w63_ua = $&iqa63_ua"
 echo "core_current_w32_ua = $&icore_ua"
+
+* every word's ratio and the local slope at word 32, read by doc/plot_trim.py
+set numdgt=10
+print dmudt
+print mu
 .endc
 .end

@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
-"""Reading shift and step of every trim word at the sign-off corners, schematic at DC."""
+"""Reading shift and step of every trim word at the sign-off corners, from the core bench (schematic, DC)."""
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -19,14 +17,12 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "thermometer.limits.toml"
-SCRATCH = ROOT / "build" / "plots" / "trim"
+CONFIG = ROOT / "signoff" / "thermometer.toml"
+RUNS = ROOT / "build" / "signoff" / "thermometer.sim.core" / "spec" / "core"
 CORNERS = ("tt", "slow_cold", "fast_hot")
 WORDS = 64
 NOMINAL = 32
-ALPHA = 12
 MISSING = 1e30
-SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-             "set ngbehavior=hsa\n")
 
 SCALAR = re.compile(r"^(\w+) = (\S+)\s*$")
 ROW = re.compile(r"^(\d+)\t(\S*)\s*$")
@@ -34,10 +30,6 @@ ROW = re.compile(r"^(\d+)\t(\S*)\s*$")
 
 class TrimError(Exception):
     pass
-
-
-def kit_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 
 def specification(path=LIMITS):
@@ -49,100 +41,6 @@ def specification(path=LIMITS):
     limits = {"down": bars["trim_down"]["min"], "up": bars["trim_up"]["min"],
               "step": bars["trim_step"]["max"]}
     return [corners[name] for name in CORNERS], limits
-
-
-def kit_lines(corner):
-    # same files and order as the sign-off decks
-    kit = kit_root()
-    process = corner["process"]
-    res = corner.get("res", "nom")
-    cap = corner.get("cap", "nom")
-    rescap = "res_{}__cap_{}".format(*("typical" if x == "nom" else x for x in (res, cap)))
-    files = [kit / "continuous" / f"parameters_fet_{process}.spice",
-             kit / "continuous" / f"parameters_res_{res}.spice",
-             kit / "continuous" / f"parameters_cap_{cap}.spice"]
-    files += [kit / "continuous" / f"models_{part}.spice"
-              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [kit / "corners" / f"{process}.spice",
-              kit / "corners" / process / "specialized_cells.spice",
-              kit / "rescap" / f"{rescap}.spice",
-              kit / "rescap" / f"{rescap}__lin.spice"]
-    for path in files:
-        if not path.is_file():
-            raise TrimError(f"{corner['name']}: kit file {path} not found")
-    params = [f".param {name}={value}" for name, value in
-              (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
-               ("process_mc_factor", 1), ("mismatch_factor", 1))]
-    return params + [f".include {path}" for path in files] + [".option seed=1"]
-
-
-def deck(corner):
-    temp = corner["temp"]
-    bits = [f".param bit{k}={{floor(word/{2 ** k})-2*floor(word/{2 ** (k + 1)})}}"
-            for k in range(6)]
-    trims = [f"Vtrim{k} trim{k} 0 {{vsup*bit{k}}}" for k in range(6)]
-    circuit = [
-        f"* trim array at {corner['name']}: mu of every word and dmu/dT at word {NOMINAL}",
-        *kit_lines(corner),
-        f".temp {temp}",
-        f".param vdd={corner['vdd']}",
-        f".include {ROOT / 'cells' / 'bias.spice'}",
-        f".include {ROOT / 'cells' / 'core.spice'}",
-        f".include {ROOT / 'cells' / 'integrator.spice'}",
-        f".param vsup={{vdd}} word={NOMINAL}",
-        *bits,
-        "Vdd vdd 0 {vsup}",
-        "XB vdd 0 iref vbn vcm bias",
-        "XC vdd 0 iref trim0 trim1 trim2 trim3 trim4 trim5 vea veb core",
-        *trims,
-        "* idle integrator as the DC load on VEA and VEB, as in the core bench",
-        "XI vdd 0 vea veb vcm vcm vcm 0 0 0 0 0 0 integrator",
-    ]
-    dvbe = "({$p}.v(veb) - {$p}.v(vea))"
-    mu = f"{ALPHA} * {dvbe} / ({{$p}}.v(vea) + {ALPHA} * {dvbe})"
-    control = f"""
-.control
-* A failed op leaves no new plot, so every result is preset to {MISSING:g}
-* and read from the const plot, where v(vea) does not exist.
-setplot const
-let mu = vector({WORDS}) * 0 + {MISSING:g}
-let mu_hot = {MISSING:g}
-let mu_cold = {MISSING:g}
-
-* local slope at word {NOMINAL}
-let tnext = {temp} + 1
-option temp = $&tnext
-op
-set p = $curplot
-setplot const
-let mu_hot = {mu}
-let tnext = {temp} - 1
-option temp = $&tnext
-op
-set p = $curplot
-setplot const
-let mu_cold = {mu}
-let dmudt = (mu_hot - mu_cold) / 2
-option temp = {temp}
-
-* every word
-let c = 0
-while c lt {WORDS}
-  alterparam word = $&c
-  reset
-  op
-  set p = $curplot
-  setplot const
-  let mu[c] = {mu}
-  let c = c + 1
-end
-
-print dmudt
-print mu
-.endc
-.end
-"""
-    return "\n".join(circuit) + "\n" + control
 
 
 def number(text, label):
@@ -199,23 +97,26 @@ def summary(shift, step):
 
 
 def simulate(corner):
+    """The core bench at one corner; its log prints mu of every word and dmu/dT.
+
+    signoff sim exits 1 when a row is missed (trim_step at fast_hot), so the
+    log, not the exit code, decides: a run that printed no table fails in parse.
+    """
     name = corner["name"]
-    folder = SCRATCH / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "trim.sp").write_text(deck(corner))
+    command = ["signoff", "sim", str(CONFIG), "core", "--corner", name]
+    log = RUNS / name / "run.log"
+    log.unlink(missing_ok=True)
     try:
-        result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True,
-                                text=True, stdin=subprocess.DEVNULL, timeout=1800)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, timeout=1800)
     except FileNotFoundError:
-        raise TrimError("ngspice not found") from None
+        raise TrimError("signoff not found") from None
     except subprocess.TimeoutExpired:
-        raise TrimError(f"{name}: ngspice did not finish") from None
-    (folder / "trim.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+        raise TrimError(f"{name}: the core bench did not finish") from None
+    if not log.is_file():
         tail = "\n    ".join((result.stdout + result.stderr).splitlines()[-8:])
-        raise TrimError(f"{name}: ngspice exited with {result.returncode}:\n    {tail}")
-    return parse(result.stdout, name)
+        raise TrimError(f"{name}: no core bench log ({log}):\n    {tail}")
+    return parse(log.read_text(), name)
 
 
 def plot(results, limits, out):
@@ -266,17 +167,8 @@ def main():
 
     try:
         corners, limits = specification()
-        with ThreadPoolExecutor(max_workers=3) as pool:
-            jobs = {corner["name"]: pool.submit(simulate, corner) for corner in corners}
-            runs = {}
-            errors = []
-            for name, job in jobs.items():
-                try:
-                    runs[name] = job.result()
-                except TrimError as error:
-                    errors.append(str(error))
-        if errors:
-            raise TrimError("\n".join(errors))
+        # one corner after the other: signoff sim empties its folder on every run
+        runs = {corner["name"]: simulate(corner) for corner in corners}
     except TrimError as error:
         sys.exit(f"plot_trim: no plots\n{error}")
 

@@ -1,4 +1,5 @@
 import importlib.util
+import os
 from pathlib import Path
 
 import numpy as np
@@ -85,17 +86,49 @@ def test_bad_printout_fails(damage):
         plot_trim.parse(text, "tt")
 
 
-def test_decks_name_the_kit_files_of_each_corner():
+def test_specification_gives_the_corners_and_trim_bars():
     corners, limits = plot_trim.specification()
     assert [corner["name"] for corner in corners] == ["tt", "slow_cold", "fast_hot"]
+    assert corners[1]["temp"] == 0 and corners[1]["vdd"] == 1.62
     assert set(limits) == {"down", "up", "step"}
-    text = plot_trim.deck(corners[1])
-    assert "parameters_fet_ss.spice" in text and "res_high__cap_high__lin.spice" in text
-    assert ".temp 0\n" in text and ".param vdd=1.62\n" in text
 
 
-def test_missing_kit_fails(monkeypatch, tmp_path):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    corners, _ = plot_trim.specification()
-    with pytest.raises(plot_trim.TrimError, match="kit file"):
-        plot_trim.deck(corners[0])
+def fake_signoff(tmp_path, monkeypatch, script):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "signoff").write_text("#!/bin/sh\n" + script)
+    (tools / "signoff").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(plot_trim, "RUNS", tmp_path / "runs")
+
+
+def test_missing_signoff_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(plot_trim.TrimError, match="signoff not found"):
+        plot_trim.simulate({"name": "tt"})
+
+
+def test_run_without_a_log_fails(monkeypatch, tmp_path):
+    fake_signoff(tmp_path, monkeypatch, "echo 'core bench: no operating point'; exit 1\n")
+    with pytest.raises(plot_trim.TrimError, match="no core bench log"):
+        plot_trim.simulate({"name": "tt"})
+
+
+def test_stale_log_is_not_read(monkeypatch, tmp_path):
+    fake_signoff(tmp_path, monkeypatch, "exit 1\n")
+    stale = tmp_path / "runs" / "tt" / "run.log"
+    stale.parent.mkdir(parents=True)
+    stale.write_text(printout(table(np.full(63, 0.2))))
+    with pytest.raises(plot_trim.TrimError, match="no core bench log"):
+        plot_trim.simulate({"name": "tt"})
+
+
+def test_log_of_a_missed_row_is_read(monkeypatch, tmp_path):
+    # signoff sim exits 1 when trim_step is missed; the table in the log still counts
+    mu = table(np.full(63, 0.3))
+    log = tmp_path / "runs" / "fast_hot" / "run.log"
+    fake_signoff(tmp_path, monkeypatch,
+                 f"mkdir -p {log.parent}\ncat > {log} <<'END'\n{printout(mu)}END\nexit 1\n")
+    values, dmudt = plot_trim.simulate({"name": "fast_hot"})
+    assert dmudt == pytest.approx(DMUDT)
+    assert values == pytest.approx(mu, rel=1e-9)
