@@ -153,10 +153,18 @@ while k lt n
   let tsample = tph1 - 3n
   let tlate = tph2 - 3n
   let tquiet = tprev - 20n
+  let vea = missing
+  let veb = missing
+  let vcm_end = missing
+  let vcm_quiet = missing
   meas tran vea find v(xdut.vea) at=$&tsample
   meas tran veb find v(xdut.veb) at=$&tlate
   meas tran vcm_end find v(xdut.vcm) at=$&tsample
   meas tran vcm_quiet find v(xdut.vcm) at=$&tquiet
+  if vea ge missing or veb ge missing or vcm_end ge missing or vcm_quiet ge missing
+    echo "conversion: emitter or VCM voltage not read in cycle $&k"
+    quit 1
+  end
   let vcm_error = abs(vcm_end - vcm_quiet)
   if decision gt vhalf
     let ones = ones + 1
@@ -195,8 +203,14 @@ let vref = vbe + alpha*dvbe
 let mu = alpha*dvbe/vref
 let tstart = tfirst - 20n
 let tstop = tend - 20n
+let out_start = missing
+let out_end = missing
 meas tran out_start find v(xdut.out) at=$&tstart
 meas tran out_end find v(xdut.out) at=$&tstop
+if out_start ge missing or out_end ge missing
+  echo "conversion: integrator output not read"
+  quit 1
+end
 let mu_eff = (ones - cint*(out_end - out_start)/vref)/n
 let iavg = missing
 meas tran iavg avg i(vdda) from=$&tfirst to=$&tend

@@ -1,6 +1,6 @@
 import pytest
 
-from benchlib import control_block, pwl, run_deck
+from benchlib import control_block, netlist, pwl, run_deck
 
 PERIOD = 1e-6
 RELEASE = 6.3e-6
@@ -18,7 +18,8 @@ def pattern(ones):
     return bits
 
 
-def circuit(bits, code, done=True, vcm_one=2e-3, vcm_zero=1e-3, out=(0.30, 0.40)):
+def circuit(bits, code, done=True, vcm_one=2e-3, vcm_zero=1e-3, out=(0.30, 0.40),
+            leave_out=()):
     ph1, ph2, bs, vea, veb, vcm = [], [], [], [], [], []
     for k in range(-2, CYCLES + 2):
         edge = FIRST + k * PERIOD                  # rising clock edge, PH2 starts
@@ -64,7 +65,7 @@ def circuit(bits, code, done=True, vcm_one=2e-3, vcm_zero=1e-3, out=(0.30, 0.40)
         level = 1.8 if (code >> bit) & 1 else 0
         lines.append(f"Vcode{bit} code{bit} 0 {pwl([(0, 0), (end, 0), (end + 1e-9, level)])}")
     lines.append(f".tran 5n {end + 1.2e-6} 0 5n")
-    return "\n".join(lines)
+    return netlist(lines, leave_out)
 
 
 def measure(tmp_path, **options):
@@ -122,3 +123,16 @@ def test_one_branch_only_fails(tmp_path):
     code, figures, log = measure(tmp_path, bits=[1] * CYCLES, code=128)
     assert code != 0
     assert "code_error_counts" not in figures
+
+
+@pytest.mark.parametrize("source, message", [
+    ("Vvea", "emitter or VCM voltage not read in cycle 0"),
+    ("Vveb", "emitter or VCM voltage not read in cycle 0"),
+    ("Vvcm", "emitter or VCM voltage not read in cycle 0"),
+    ("Vout", "integrator output not read"),
+])
+def test_missing_node_fails(tmp_path, source, message):
+    code, figures, log = measure(tmp_path, bits=pattern(62), code=62, leave_out=(source,))
+    assert code != 0
+    assert "code_error_counts" not in figures
+    assert message in log
