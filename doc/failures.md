@@ -46,7 +46,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Benches
 
-**Comparisons in ngspice control blocks wrote files.** In a `let` or `if` line, `>` redirects the output, so `let x = a > b` wrote a file named b and gave the start-up figure 0 and the first decision 1.8. Comparisons now use gt, lt and eq.
+**Comparisons in ngspice control blocks wrote files.** In a `let` line, `>` redirects the output, so `let x = a > b` wrote a file named b and gave the start-up figure 0 and the first decision 1.8. Comparisons in `let` lines now use gt, lt and eq. An `if` line compares with `<` and `>` as written (ngspice 45, a two-line check that wrote no file), so the OTA bench and the loop check keep them there.
 
 **Vectors made after an op vanished at the next op.** The core bench keeps its results in the const plot.
 
