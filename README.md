@@ -35,7 +35,7 @@ Every MOS device is sized by the project's gm/ID tool (gmid/), from the target w
 
 ## Results
 
-All figures below come from the schematic (the transistor netlists of cells/ with estimated wire loads), from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-25 on a fresh clone of commit f5cdb4d (SIGNOFF OPEN, 8 of 21 rows met, the planted fault caught, 637 s wall time). Nothing is drawn or extracted yet, and the model is not built, so no figure comes from either.
+All figures below come from the schematic (the transistor netlists of cells/ with estimated wire loads), from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-25 on a fresh clone of commit e91426c (SIGNOFF OPEN, 8 of 21 rows met, the planted fault caught, 479 s wall time). An earlier CI run that day, at commit f5cdb4d (637 s), gave the same figures. Nothing is drawn or extracted yet, and the model is not built, so no figure comes from either.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|

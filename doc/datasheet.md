@@ -55,7 +55,7 @@ The trim word sets the unit current of the PNPs. Word 32 gives 0.4 uA a unit at 
 
 ## Characteristics
 
-Conversion, core, OTA and bias figures from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-25 (fresh clone of commit f5cdb4d), schematic, word 32, 128 cycles. The corners are tt at 27 C and 1.8 V, slow_cold (ss) at 0 C and 1.62 V, and fast_hot (ff) at 70 C and 1.98 V.
+Conversion, core, OTA and bias figures from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-25 (fresh clone of commit e91426c), schematic, word 32, 128 cycles. The corners are tt at 27 C and 1.8 V, slow_cold (ss) at 0 C and 1.62 V, and fast_hot (ff) at 70 C and 1.98 V.
 
 | figure | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
@@ -78,6 +78,7 @@ Conversion, core, OTA and bias figures from `signoff run signoff/thermometer.tom
 | OTA input range above VCM | 0.38 | 0.16 | at least 0.5 | V |
 | bias start-up, 1 us ramp | 2.45 | 2.83 | 2.07 | us |
 | bias start-up, 100 us ramp | 0 | 0 | 0 | us |
+| bias current in its band before the 100 us ramp ends | 23.5 | 12.5 | 8.5 | us |
 | unit current at words 0, 32, 63 | 0.139, 0.406, 1.337 | 0.122, 0.358, 1.149 | 0.168, 0.492, 1.628 | uA |
 | trim_down, trim_up | 6.73, 6.19 | 5.71, 5.13 | 8.58, 7.93 | C |
 | trim_step (limit 0.25) | 0.2500 | 0.213 | 0.318 (missed) | C |
@@ -85,7 +86,7 @@ Conversion, core, OTA and bias figures from `signoff run signoff/thermometer.tom
 | unit current against supply | 0.91 | 1.07 | 0.80 | %/V |
 | current ratio against supply | 0.0013 | 0.0012 | 0.0014 | %/V |
 
-mu_eff sits 0.0006 to 0.0007 below the emitters' ratio at all three corners, about 0.4 to 0.5 C at 0.0016 a degree: a charge error of the integrator that moves little with corner and temperature, and that the trim's offset takes up. On the 100 us ramp the bias current is within 2% of its final value 23.5 us before the ramp ends (bias bench at tt, schematic, run after the CI run with the raw figure printed), so its start-up time is 0.
+mu_eff sits 0.0006 to 0.0007 below the emitters' ratio at all three corners, about 0.4 to 0.5 C at 0.0016 a degree: a charge error of the integrator that moves little with corner and temperature, and that the trim's offset takes up. On the 100 us ramp the bias current is within 2% of its final value 8.5 to 23.5 us before the ramp ends, so its start-up time is 0.
 
 Conversions outside CI, at tt, schematic, with TRIM tied to other words or VDD moved (conversion bench; the core's DC ratio from the core netlist at DC at tt; run before the emitter reads moved to the end of PH1 and PH2, which changes neither the code nor mu_eff):
 
