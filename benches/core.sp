@@ -40,6 +40,10 @@ Btemp tnode 0 V=temper
 
 .control
 set num_threads=1
+* Each op starts cold (the kit runs in HSPICE mode, which also makes every dc
+* sweep point a full op); the bias needs gmin stepping from a cold start, so
+* the direct Newton try that always fails is skipped.
+option noopiter
 setplot const
 let alpha = 12
 let failed = 0
@@ -61,6 +65,7 @@ let tc = missing
 let vbe32 = missing
 let dvbe32 = missing
 let icore32 = missing
+let vsup_now = missing
 op
 set p = $curplot
 setplot const
@@ -68,7 +73,8 @@ let tc = {$p}.v(tnode)
 let vbe32 = {$p}.v(vea)
 let dvbe32 = {$p}.v(veb) - vbe32
 let icore32 = -{$p}.i(Vcore)
-if tc ge missing or vbe32 ge missing or dvbe32 ge missing or icore32 ge missing
+let vsup_now = {$p}.v(vcore)
+if tc ge missing or vbe32 ge missing or dvbe32 ge missing or icore32 ge missing or vsup_now ge missing
   echo "core bench: no operating point at word 32"
   quit 1
 end
@@ -97,8 +103,12 @@ option temp = $&tc
 * all 64 words
 let c = 0
 while c lt 64
-  alterparam word = $&c
-  reset
+  let code = c
+  foreach bit 0 1 2 3 4 5
+    let level = vsup_now * (code - 2*floor(code/2))
+    alter vtrim$bit dc = $&level
+    let code = floor(code/2)
+  end
   let vbe = missing
   let dvbe = missing
   let icore[c] = missing
@@ -121,12 +131,19 @@ let steps = abs(mu[1,63] - mu[0,62]) / dmudt
 let trim_step = vecmax(steps)
 
 * supply sweep at word 32
-alterparam word = 32
 let k = 0
 while k lt 7
   let vnow = supply[k]
-  alterparam vsup = $&vnow
-  reset
+  alter vbias dc = $&vnow
+  alter vcore dc = $&vnow
+  alter vint dc = $&vnow
+  let vsup_now = vnow
+  let code = 32
+  foreach bit 0 1 2 3 4 5
+    let level = vsup_now * (code - 2*floor(code/2))
+    alter vtrim$bit dc = $&level
+    let code = floor(code/2)
+  end
   let vbe = missing
   let dvbe = missing
   let icores[k] = missing
