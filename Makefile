@@ -64,8 +64,19 @@ test: all
 	$(PYTHON) -m gmid size --check cells/*.spice
 	$(MAKE) signoff
 
+# The configurations run side by side, each into its own log, printed as it ends.
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p $(BUILD)/logs; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & \
+		echo "$$!" > $(BUILD)/logs/$$(basename $$config .toml).pid; \
+	done; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		wait $$(cat $(BUILD)/logs/$$name.pid) || status=1; \
+		cat $(BUILD)/logs/$$name.log; \
+	done; \
+	exit $$status
 
 # one 128-cycle conversion at the typical corner
 conversion: all

@@ -92,6 +92,8 @@ The nominal part gives 0.199, 0.202 and 0.213 C of step. The step of seed 2 at f
 
 **A conversion took most of an hour.** The 128-cycle conversion at word 63 and tt ran for about 60 minutes on a shared core. Most of the time went into the 0.25 ns corners through each decision, because ngspice restarts at a tenth of the gap after every corner: 17 cycles of the charge bench took 217 s with them and 84 s without. Corners every 1 ns give steps of 0.1 to 0.4 ns there. On the 24-cycle loop check at tt (benches/loop.sp) they read the same decisions and a mu_eff of 0.495957, against 0.495955 with 0.25 ns steps throughout and 0.496105 with the old corners, in 53 s against 179 s and 79 s.
 
+**Every operating point of the core bench took about 500 Newton iterations.** The kit is read in HSPICE mode, in which ngspice starts every op cold and also makes every dc sweep point a full op, and the bias (the beta multiplier with its start-up) does not converge from a cold start without dynamic gmin stepping. The 74 ops of one core bench run took 199 s at tt. Nodesets near the typical solution on the bias and core nets cut each op to about 20 iterations, and the trim word is now stepped with alter instead of a new parse. With the default tolerance, Newton stopped several microvolts short on VEB - VEA and moved the ratio of word 63 by 27 ppm (trim_step 0.206 against 0.199 C), because it converges slowly there. With reltol 1e-7 and vntol 1e-9 every figure agrees with the gmin-stepped run within 1e-4 C, in 70 s (tt, extracted core, runs by hand on one core).
+
 **Hand runs of a sample deck did not reproduce its figures.** A copied run folder, run by hand, drew other mismatch values, because signoff's .spiceinit sets ngbehavior=hsa. Hand runs now copy that file too.
 
 **A failed measure kept its old value.** The conversion bench presets every measure to a sentinel and stops with an error when the sentinel survives, so no figure is printed from a stale value.
