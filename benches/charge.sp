@@ -7,8 +7,7 @@
 * Nominal gain of T = A mu + B, from the core's DC ratio at tt and word 32
 .param a_nominal=635.5
 
-* The counter's supply current, estimated as in the conversion bench
-.param counter_current_estimate_ua=1.2
+.include $ROOT/benches/counter_current.inc
 
 * blocks of the loop, the comparator as load
 Vdda vdda 0 {vdd}

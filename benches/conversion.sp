@@ -13,9 +13,7 @@
 .param a_nominal=635.5
 .param b_nominal=-290.3
 
-* The counter's supply current, estimated from the flow's power report. No transistor
-* bench sees it, so it is added to the measured current for the macro's figure.
-.param counter_current_estimate_ua=1.2
+.include $ROOT/benches/counter_current.inc
 
 * sensor and its supply
 Xdut vdda 0 clk rst chop trim0 trim1 trim2 trim3 trim4 trim5 bs sensor
