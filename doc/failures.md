@@ -46,6 +46,22 @@ The nominal part gives 0.199, 0.202 and 0.213 C of step. The step of seed 2 at f
 
 **The emitters settle too slowly on the extracted core at slow_cold.** With the drawn core in place of the schematic, emitter_settling at slow_cold reads 47.3 uV with the array of attempt 2 and 47 uV with attempt 3, against 8.7 uV for the schematic of attempt 3 (settling bench, 2026-12-25). The extracted core without its capacitances reads 6.1 uV, with only the capacitances on VEA and VEB 29.2 uV, and with all but those 25.7 uV, so no single coupling is to blame. Dropping the couplings between the emitters and the bias gates (IREF, ugate, ngate, agate) gave 41.5 uV, 2 pF on IREF or on ugate 35.3 and 41.5 uV, and moving the emitters' spines to the edge between supply spines changed nothing (47 uV). The crossed corners show the same at ff with high R and C at 70 C (25.8 uV with attempt 2), while the low R and C cases stay under 10 uV. It is not mended yet.
 
+We traced it to two effects that add at the sampling instant (settling bench, slow_cold, word 0, hand runs of the bench's own deck with parts of the extraction changed):
+
+| run | VEA after dVBE, uV | VEA after VBE, uV | VEB, uV |
+|---|---|---|---|
+| extracted core as drawn | 44.1 | 47.0 | 11.0 |
+| bias gates held (1 uF on ugate, IREF, agate, ngate, ncas) | 35.4 | 37.7 | 3.9 |
+| bias gates held, VEA wiring halved (22 fF) | 18.7 | 19.7 | 3.9 |
+| bias gates held, no VEA wiring | 6.7 | 7.0 | 3.9 |
+| no VEA wiring, bias free | 21.1 | 25.3 | 9.9 |
+
+The first effect is the tail of VEA after a dVBE packet. The unit source gives QA 105 nA, so its emitter resistance is about 224 kohm, and in a dVBE cycle the 12-unit plate arrives at VEA from VEB, 50 mV higher. VEA then decays with a time constant of 65 to 80 ns (about 290 fF, of which the plate is roughly 210 fF and the extracted wiring 44.5 fF), and the window from the rise of PH1D to the sampling instant is only 440 ns. The error grows by about 4% for every fF on VEA, which is why each part of the extraction seemed to matter. With the bias held, VEA sits within 0.7 uV of its DC value at the end of PH2, so the periodic steady state is the DC point and the bench measures a real settling error.
+
+The second effect is a shift of the unit mirror gate (ugate) of -35 to +15 uV that lasts over several cycles. The emitter steps reach IREF and ngate through the cascodes' Cgd and the extracted couplings (VEA to ngate 5.6 fF, IREF to ugate 8.0 fF), and ugate moves every unit current, so both emitters move by about 0.44 uV per uV of ugate. It is a common shift, so it barely moves dVBE, but the bench counts it. Holding only IREF (2 pF to VDD) left ugate moving by 20 to 35 uV.
+
+Lengthening PH1 alone does not help, because PH2 then loses the same time. With PH1 held 100 ns past the clock edge (an ideal source in place of CK at the PH1 gate) VEA after dVBE fell to 13.2 uV, but VEB rose to 23.6 uV, and 42.1 uV at 160 ns. With 2 pF on IREF and 4 pF on ugate, 120 ns of hold gave 8.9 uV on VEA and 19.3 uV on VEB. VEB is then most likely limited by the recovery of SUM, which reaches it through the 12 units of plate B during PH2 (SUM was not probed). With 60 ns of hold and the same two capacitors, VEB stays at 8.5 uV and VEA reads 17.5 uV, or 9.1 uV with the VEA wiring halved. Only that combination of all three met 10 uV, and with little margin, so a fix needs a shorter VEA time constant (more unit current, smaller plate units or much less VEA wiring) together with quieter bias gates, and no more than a small shift of the period toward PH1. None of these was checked at tt or fast_hot.
+
 ## OTA
 
 **The input-range figure read 0.07 V at slow_cold.** It came from a follower-gain method that took common-mode gain for a loss of gain. Measured as loop gain at 10 Hz the margin above VCM is 0.16 V, and the OTA was not changed for it.
