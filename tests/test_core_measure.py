@@ -18,10 +18,15 @@ CORE_CURVE = 0.05              # per V^2
 NOMINAL = 1.8
 SUPPLIES = [1.62 + 0.06 * k for k in range(7)]
 
+# The bench steps the word and the supply with alter, so the model reads them back from
+# the trim pins and the core supply rather than from parameters.
+WORD = "v(word)"
+SUPPLY = "v(vcore)"
+
 SHIFTS = {
-    "rising": "word",
-    "upper_reversed": "(word <= 32 ? word : 64 - word)",
-    "lower_reversed": "(word >= 32 ? word : 64 - word)",
+    "rising": WORD,
+    "upper_reversed": f"({WORD} <= 32 ? {WORD} : 64 - {WORD})",
+    "lower_reversed": f"({WORD} >= 32 ? {WORD} : 64 - {WORD})",
 }
 
 
@@ -36,23 +41,25 @@ def shape(end, supply):
 
 def shape_text(end):
     # scaled by the word, so that a sweep at another word than 32 reads differently
-    return f"(vsup - {NOMINAL})*(vsup - {other_root(end)})*word/32"
+    return f"({SUPPLY} - {NOMINAL})*({SUPPLY} - {other_root(end)})*{WORD}/32"
 
 
 def circuit(jump_word=10, jump=JUMP, lsb=LSB, shift="rising", ptat_sign=1, mu_end="low",
             core_end="high", vea_error="0", leave_out=(), stuck=None):
+    bits = " + ".join(f"{2 ** k}*(v(trim{k}) > {SUPPLY}/2 ? 1 : 0)" for k in range(6))
     lines = [
-        f".param vsup={NOMINAL} word=32",
-        f".param shift={{{lsb}*{SHIFTS[shift]} + {jump}*(word >= {jump_word} ? 1 : 0)}}",
-        f".param mu_shape={{{shape_text(mu_end)}}}",
-        f".param core_shape={{{shape_text(core_end)}}}",
         f".temp {TEMP}",
         ".option reltol=1e-6",
-        "Vcore vcore 0 {vsup}",
-        f"Bcore vcore 0 I={CORE}*(1 + {{word}}/32)*(1 + {CORE_CURVE}*{{core_shape}})",
+        f"Vcore vcore 0 {NOMINAL}",
+        f"Vbias vbias 0 {NOMINAL}",
+        f"Vint vint 0 {NOMINAL}",
+        *[f"Vtrim{k} trim{k} 0 {NOMINAL if k == 5 else 0}" for k in range(6)],
+        f"Bword word 0 V={bits}",
+        f"Bshift shift 0 V={lsb}*{SHIFTS[shift]} + {jump}*({WORD} > {jump_word - 0.5} ? 1 : 0)",
+        f"Bcore vcore 0 I={CORE}*(1 + {WORD}/32)*(1 + {CORE_CURVE}*{shape_text(core_end)})",
         "Btemp tnode 0 V=temper",
-        f"Bdvbe dvbe 0 V={PTAT}*({TEMP + 273.15} + {ptat_sign}*(temper - {TEMP}) - {{shift}}"
-        f" + {CURVE}*{{mu_shape}})",
+        f"Bdvbe dvbe 0 V={PTAT}*({TEMP + 273.15} + {ptat_sign}*(temper - {TEMP}) - v(shift)"
+        f" + {CURVE}*{shape_text(mu_end)})",
         f"Bvea vea 0 V={VREF} - {ALPHA}*v(dvbe) + {vea_error}",
         f"Bveb veb 0 V={VREF} - {ALPHA - 1}*v(dvbe)",
     ]
@@ -133,9 +140,9 @@ ANY_POINT = "an operating point failed or is out of range"
     (dict(leave_out=["Bcore"]), ANY_POINT),
     (dict(stuck=f"temper > {TEMP + 0.5}"), ANY_POINT),
     (dict(stuck=f"temper < {TEMP - 0.5}"), ANY_POINT),
-    (dict(stuck="{word} == 40"), ANY_POINT),
-    (dict(stuck="{vsup} > 1.95"), ANY_POINT),
-    (dict(vea_error="({word} == 20 ? 0.6 : 0)"), ANY_POINT),
+    (dict(stuck=f"abs({WORD} - 40) < 0.5"), ANY_POINT),
+    (dict(stuck=f"{SUPPLY} > 1.95"), ANY_POINT),
+    (dict(vea_error=f"(abs({WORD} - 20) < 0.5 ? 0.6 : 0)"), ANY_POINT),
 ], ids=["temperature", "vea", "veb", "supply", "core_current", "hot", "cold", "word", "sweep",
         "vea_range"])
 def test_missing_or_garbled_input_fails(tmp_path, options, message):
