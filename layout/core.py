@@ -239,6 +239,18 @@ class Strip:
         return part
 
 
+class Gap:
+    """An empty place that keeps a row's pitch."""
+
+    def __init__(self):
+        self.heads = True
+        self.width = 0.0
+        self.height = 0.0
+
+    def build(self, x0, y, rail):
+        return Part()
+
+
 class Pnps:
     """The PNP pair in common centroid, A B over B A, inside a ring of dummies tied to the base."""
 
@@ -581,6 +593,7 @@ def array_rows(units, dummy_size):
             fail(f"the array group {net} is off centre by {off} places")
     pools = {net: list(members) for net, members in groups.items()}
 
+    # The ring's corners touch no array device along a side, so they stay empty.
     dummy = Strip("p", ["VDD", "VDD"], [("VDD", *dummy_size)], "dummy")
     result = []
     for r in range(-1, rows + 1):
@@ -590,6 +603,8 @@ def array_rows(units, dummy_size):
             if 0 <= r < rows and 0 <= c < cols and place in where:
                 unit = pools[where[place]].pop()
                 items.append(Strip("p", ["VDD", unit.nets[0]], [(gate, unit.size("W"), unit.size("L"))], unit.name))
+            elif r in (-1, rows) and c in (-1, cols):
+                items.append(Gap())
             else:
                 items.append(dummy)
         result.append(Row(f"array{r + 1}", "n", items, pitch=px))
