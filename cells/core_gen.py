@@ -3,11 +3,13 @@
 import argparse
 
 parser = argparse.ArgumentParser(description=__doc__)
-parser.add_argument("--diode", type=int, default=156, help="fixed diode-side units")
-parser.add_argument("--out", type=int, default=212, help="fixed output-side units")
+parser.add_argument("--diode", type=int, default=14, help="fixed diode-side devices")
+parser.add_argument("--out", type=int, default=19, help="fixed output-side devices")
+parser.add_argument("--fixed-w", type=float, default=2.34, help="fixed device width, um")
+parser.add_argument("--fixed-l", type=float, default=0.95, help="fixed device length, um")
 parser.add_argument("--legs", type=int, default=2, help="switched devices in each LSB")
-parser.add_argument("--switch-w", type=float, default=0.6, help="switched unit width, um")
-parser.add_argument("--switch-l", type=float, default=5.0, help="switched unit length, um")
+parser.add_argument("--switch-w", type=float, default=0.75, help="switched unit width, um")
+parser.add_argument("--switch-l", type=float, default=4.0, help="switched unit length, um")
 parser.add_argument("--turn-diode", type=int, default=3, help="NMOS turnaround diode units")
 parser.add_argument("--turn-out", type=int, default=2, help="NMOS turnaround output units")
 args = parser.parse_args()
@@ -17,18 +19,25 @@ BITS = 6
 def mos(name, d, g, s, b, kind, w, l, size):
     junction = round(0.29 * w, 4)
     perimeter = round(2 * (w + 0.29), 4)
-    return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_01v8 W={w} L={l} nf=1 "
+    return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_01v8 W={w:g} L={l:g} nf=1 "
             f"ad={junction} as={junction} pd={perimeter} ps={perimeter} $ {size}")
 
 
-# Both unit sizes are held exactly, because the trim range is set by the ratio of their
+# Both sizes are held exactly, because the trim range is set by the ratio of their
 # currents. The switched unit is the narrower one, and its narrow-width effect sets how
-# its current falls against a fixed unit's as temperature rises.
-UNIT = "size w=0.82 l=8 | fixed unit, weak inversion, held against the switched unit"
+# its current falls against a fixed device's as temperature rises.
+# A fixed device carries about 14 times the current of the W 0.82 um, L 8 um unit that
+# the array was first built from. No single device follows that unit from 0 to 70 C at
+# every corner (the closest drifts by 6%), so the switched unit is sized together with the
+# fixed device. It has the gate area of the earlier W 0.6 um, L 5 um switched unit, so a
+# carry sees the same mismatch, and the ratio of the pair stays within 2.5% of the earlier
+# pair's from 0 to 70 C at all three corners.
+UNIT = f"size w={args.fixed_w:g} l={args.fixed_l:g} | fixed device, about 14 old units, short for its current"
 SWITCHED = f"size w={args.switch_w:g} l={args.switch_l:g} | switched unit, shaped by its narrow width"
 lines = ["* PNP core with 6-bit complementary, temperature-shaped trim array",
-         f"* typed out by core_gen.py (diode {args.diode}, out {args.out}, {args.legs} per LSB, switched "
-         f"W {args.switch_w:g} L {args.switch_l:g}), then sized by the gm/ID tool",
+         f"* typed out by core_gen.py (diode {args.diode}, out {args.out}, fixed W {args.fixed_w:g} "
+         f"L {args.fixed_l:g}, {args.legs} per LSB, switched W {args.switch_w:g} L {args.switch_l:g}),",
+         "* then sized by the gm/ID tool",
          ".subckt core VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VEA VEB",
          "",
          "* trim complements"]
@@ -40,11 +49,11 @@ for k in range(BITS):
 
 lines += ["", "* array, fixed diode-side units"]
 for i in range(args.diode):
-    lines.append(mos(f"XAD{i}", "array_diode", "agate", "VDD", "VDD", "pfet", 0.82, 8, UNIT))
+    lines.append(mos(f"XAD{i}", "array_diode", "agate", "VDD", "VDD", "pfet", args.fixed_w, args.fixed_l, UNIT))
 lines += ["", "* array, fixed output-side units"]
 for i in range(args.out):
-    lines.append(mos(f"XAO{i}", "array_out", "agate", "VDD", "VDD", "pfet", 0.82, 8, UNIT))
-# Each LSB is two switched devices, with the fixed units doubled to match, so the
+    lines.append(mos(f"XAO{i}", "array_out", "agate", "VDD", "VDD", "pfet", args.fixed_w, args.fixed_l, UNIT))
+# Each LSB is two switched devices, with the fixed current doubled to match, so the
 # unit mismatch seen at a carry is half the variance of a single device.
 for k in range(BITS):
     lines += ["", f"* array, bit {k}"]

@@ -51,7 +51,7 @@ RST must fall within about 5 ns of the rising CLK edge that ends the reset cycle
 
 ## Trim
 
-The trim word sets the unit current of the PNPs. A lower current lowers VBE and raises the reading. Each TRIM bit moves 2^(k+1) switched devices from the array mirror's diode side to its output side, beside 156 fixed units on the diode side and 212 on the output side. The switched devices (W 0.6 um, L 5 um) are narrower and shorter than the fixed units (W 0.82 um, L 8 um), and their current falls against a fixed unit's as temperature rises. That shapes the steps with temperature: the reading shift per unit of ln I is larger when hot, and smaller steps there keep trim_step within 0.25 C at fast_hot while the range still covers 5 C at slow_cold. The switched and fixed units' sizes are held exactly, because the narrow-width effect sets the shaping. The array's and the unit sources' cascodes are short (L 0.5 um), so the array and the unit sources stay saturated at word 63 when IREF is 20% low. The production procedure and its error budget are in doc/production_trim.md.
+The trim word sets the unit current of the PNPs. A lower current lowers VBE and raises the reading. Each TRIM bit moves 2^(k+1) switched devices from the array mirror's diode side to its output side, beside 14 fixed devices on the diode side and 19 on the output side. The switched devices (W 0.75 um, L 4 um) are narrower and longer than the fixed devices (W 2.34 um, L 0.95 um), and their current falls against a fixed device's as temperature rises. That shapes the steps with temperature: the reading shift per unit of ln I is larger when hot, and smaller steps there keep trim_step within 0.25 C at fast_hot while the range still covers 5 C at slow_cold. Both sizes are held exactly, because the narrow-width effect sets the shaping. A fixed device carries about 14 times the current of the W 0.82 um, L 8 um unit that the array was first built from. No single device follows that unit from 0 to 70 C at every corner, so the switched device was resized with it. It keeps the old switched device's gate area, and the ratio of the two stays within 2.5% of the old pair's from 0 to 70 C at all three corners. The array's and the unit sources' cascodes are short (L 0.5 um), so the array and the unit sources stay saturated at word 63 when IREF is 20% low. The production procedure and its error budget are in doc/production_trim.md.
 
 The curves below are from the first, complementary array and are kept for comparison. The shaped array's figures are in the tables under Characteristics.
 
@@ -93,7 +93,7 @@ The analog loop (bias, core, phases, integrator, OTA and comparator) draws 14.20
 
 ## Layout
 
-The core (PNP pair, unit sources, trim array and their bias devices) is drawn by layout/core.py, a klayout.db script that reads cells/core.spice and places every device of it. `make layout` writes build/layout/core.gds, 184.5 x 318.8 um. The array units sit in one grid with dummies around it, and each bit's devices are dealt in point-symmetric pairs, so every bit's centroid is the array's centre (the script refuses a layout where it is not). The nine unit sources form a 3 by 3 square with QA's at the centre, and the PNPs are drawn from the kit's own cell, each split in two for a common centroid. Routing runs on metal 2 tracks along the rows and metal 3 spines down the side, and the emitters' spines sit at the edge with a supply spine on each side. signoff/core.toml checks it: DRC in KLayout and Magic, LVS in netgen, and a capacitance-only extraction, which the trim, supply and conversion benches use in place of the schematic core. A planted fault (tests/faults/array_unit_on_wrong_bit.patch) puts one array device on the wrong bit's bus, and LVS must fail on it.
+The core (PNP pair, unit sources, trim array and their bias devices) is drawn by layout/core.py, a klayout.db script that reads cells/core.spice and places every device of it. `make layout` writes build/layout/core.gds, 116.5 x 193.4 um. The array units sit in one grid inside a ring of dummies, whose four corners are left empty, and each bit's devices are dealt in point-symmetric pairs, so every bit's centroid is the array's centre (the script refuses a layout where it is not). The nine unit sources form a 3 by 3 square with QA's at the centre, and the PNPs are drawn from the kit's own cell, each split in two for a common centroid. Routing runs on metal 2 tracks along the rows and metal 3 spines down the side, and the emitters' spines sit at the edge with a supply spine on each side. signoff/core.toml checks it: DRC in KLayout and Magic, LVS in netgen, and a capacitance-only extraction, which the trim, supply and conversion benches use in place of the schematic core. A planted fault (tests/faults/array_unit_on_wrong_bit.patch) puts one array device on the wrong bit's bus, and LVS must fail on it.
 
 ![Core layout](img/core_layout.png)
 

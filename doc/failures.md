@@ -44,6 +44,22 @@ The same seed (3) gives the lowest trim_up at every corner and seed 1 the lowest
 
 The nominal part gives 0.199, 0.202 and 0.213 C of step. The step of seed 2 at fast_hot is the carry at words 15 to 16 and 47 to 48, which moves 62 switched devices at once, so their random mismatch sets it. Thermometer-coded upper bits would keep every carry at 30 devices or fewer, and have not been tried. A unit source of W 30 um, L 2 um was tried first and failed Magic's latch-up rule LU.3 (P diffusion more than 15 um from an N tap).
 
+**The fixed units made every core run slow (attempt 4 of the array).** The 156 and 212 fixed units of W 0.82 um, L 8 um gave the extracted core 676 devices, and one core bench run took 253 s on one core. No single larger device carries a whole number of them over 0 to 70 C at every corner. The narrow unit has a much lower threshold than a wide device (W 3.28 um, L 8 um carries 1.26 units, not 4, at tt and 27 C), and the closest of about 300 sizes swept (W 1.5 um, L 1 um) still drifts by 6%. A W 0.82 um device with L 0.89 um carries 14 units within 1.6% at the three corners' own temperatures, but drifts by 12 to 14% from 0 to 70 C within each corner, which would move a trimmed part's shift over temperature. So the switched unit was resized together with the fixed device, and the pair was chosen by how closely its ratio follows the old pair's from 0 to 70 C at all three corners. Three things went wrong on the way:
+
+- A wide fixed device (W 12.8 um, L 3.5 um) sits far from the switched unit's threshold, so their ratio moved by 20% per 100 mV of array gate, which moves from word to word. trim_step at tt rose from 0.199 to 0.217 C (schematic).
+- Fixed W 0.82 um, L 1.44 um with switched W 0.6 um, L 4.4 um held the nominal figures, but the switched unit's smaller area (2.64 against 3 um2) and the seeds' draws put 13 of 24 extracted seeds over 0.25 C, the worst at 0.302 C.
+- Fixed W 2.28 um, L 0.95 um with switched W 0.7 um, L 4.1 um follows the old pair within 1.7%, and read 0.269 C at worst with 7 of 24 seeds over.
+
+Attempt 4 keeps fixed W 2.34 um, L 0.95 um (about 14 units, 14 on the diode side and 19 on the output side) and switched W 0.75 um, L 4 um, which has the old switched unit's gate area. The pair follows the old one within 2.5% from 0 to 70 C at every corner. The extracted core has 298 devices, and one core bench run takes 39 s. Its figures over the 8 seeds (core bench, extracted core, 2026-12-25):
+
+| corner | trim_step, C | trim_down, C | trim_up, C |
+|---|---|---|---|
+| tt | 0.213 to 0.252, 1 over | 5.67 to 5.81 | 5.44 to 5.72 |
+| slow_cold | 0.214 to 0.246 | 5.49 to 5.63 | 5.20 to 5.53 |
+| fast_hot | 0.236 to 0.276, 3 over | 6.25 to 6.42 | 6.04 to 6.32 |
+
+The nominal part gives 0.200, 0.202 and 0.214 C of step, and trim_up 5.49, 5.28 and 6.10 C. Every step over the limit is a carry (words 7 to 8 and 15 to 16). The count over the limit is mostly the draw of the seeds. A model of the carries, with each switched device's current spread (5.7% for the old unit and 5.8% for the new one at tt) and each design's own nominal steps, gives a chance per seed of a step over 0.25 C of 10.5, 10.3 and 25% at tt, slow_cold and fast_hot for attempt 3, and 11, 10 and 30% for attempt 4. Attempt 3's own seeds had 1 of 24 over.
+
 **The emitters settle too slowly on the extracted core at slow_cold.** With the drawn core in place of the schematic, emitter_settling at slow_cold reads 47.3 uV with the array of attempt 2 and 47 uV with attempt 3, against 8.7 uV for the schematic of attempt 3 (settling bench, 2026-12-25). The extracted core without its capacitances reads 6.1 uV, with only the capacitances on VEA and VEB 29.2 uV, and with all but those 25.7 uV, so no single coupling is to blame. Dropping the couplings between the emitters and the bias gates (IREF, ugate, ngate, agate) gave 41.5 uV, 2 pF on IREF or on ugate 35.3 and 41.5 uV, and moving the emitters' spines to the edge between supply spines changed nothing (47 uV). The crossed corners show the same at ff with high R and C at 70 C (25.8 uV with attempt 2), while the low R and C cases stay under 10 uV. It is not mended yet.
 
 We traced it to two effects that add at the sampling instant (settling bench, slow_cold, word 0, hand runs of the bench's own deck with parts of the extraction changed):
