@@ -192,8 +192,11 @@ that the README names; the others name their run.
      - VEA had not settled after a dVBE transfer at slow_cold and word 0
        (-106 uV against 10 uV).
      - degrades margin
-     - None in the circuit. The 106 uV came from the scratch bench, which
-       had no reset cycle, so OUT sat at the rail and SUM was not held
+     - The 106 uV came from a scratch bench with no reset cycle. On the
+       extracted core the error is real (47 uV at slow_cold): VEA's tail
+       after a packet, with QA at 105 nA, and kicks on the unit gate.
+       More unit current with a decoupled unit gate meets the row but
+       costs trim_up its margin over mismatch, so it is not mended yet
        (doc/failures.md).
      - Switch-settling bench (emitter_settling) at every corner in CI,
        with a reset cycle and OUT held in range.
@@ -261,9 +264,10 @@ that the README names; the others name their run.
      - OTA bench, worst phase margin over both chop states, nominal and
        8 seeds at every corner. Conversion rows.
    * - C3
-     - The shaped unit's threshold differs from the fixed unit's by 11.5
-       to 16.6 mV across corners, which moves the end words' shifts by
-       0.15 to 0.25 C.
+     - The shaped unit's threshold differed from the fixed unit's by 11.5
+       to 16.6 mV across corners (array of attempt 2), which moves the end
+       words' shifts by 0.15 to 0.25 C. Attempt 4 changed both sizes and
+       the difference was not measured again.
      - degrades trimmed_error margin
      - The switched units keep a fixed size that the gm/ID tool does not
        change. The core bench prints the end words' shifts (trim_down and

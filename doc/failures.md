@@ -58,7 +58,7 @@ Attempt 4 keeps fixed W 2.34 um, L 0.95 um (about 14 units, 14 on the diode side
 | slow_cold | 0.214 to 0.246 | 5.49 to 5.63 | 5.20 to 5.53 |
 | fast_hot | 0.236 to 0.276, 3 over | 6.25 to 6.42 | 6.04 to 6.32 |
 
-The nominal part gives 0.200, 0.202 and 0.214 C of step, and trim_up 5.49, 5.28 and 6.10 C. Every step over the limit is a carry (words 7 to 8 and 15 to 16). The count over the limit is mostly the draw of the seeds. A model of the carries, with each switched device's current spread (5.7% for the old unit and 5.8% for the new one at tt) and each design's own nominal steps, gives a chance per seed of a step over 0.25 C of 10.5, 10.3 and 25% at tt, slow_cold and fast_hot for attempt 3, and 11, 10 and 30% for attempt 4. Attempt 3's own seeds had 1 of 24 over.
+The nominal part gives 0.200, 0.202 and 0.214 C of step, and trim_up 5.49, 5.28 and 6.10 C. Every step over the limit is a carry (words 7 to 8 and 15 to 16). The count over the limit is mostly the draw of the seeds. A model of the carries, with each switched device's current spread (5.7% for the old unit and 5.8% for the new one at tt) and each design's own nominal steps, gives a chance per seed of a step over 0.25 C of 10.5, 10.3 and 25% at tt, slow_cold and fast_hot for attempt 3, and 11, 10 and 30% for attempt 4. Attempt 3's own seeds had 1 of 24 over. The draw does matter: with two decoupling capacitors added to the drawn core, which renumbers the extracted devices and so changes every draw, the same array read 0.327 C at slow_cold (seed 3 of 8), where its own seeds read at most 0.246 C. A larger fixed device (W 4.68 um, L 1.9 um, four times the area) did not keep the shaping: with 22 and 30 of them the nominal step was 0.276 C at fast_hot against a trim_up of 5.89 C at slow_cold.
 
 **The emitters settle too slowly on the extracted core at slow_cold.** With the drawn core in place of the schematic, emitter_settling at slow_cold reads 47.3 uV with the array of attempt 2 and 47 uV with attempt 3, against 8.7 uV for the schematic of attempt 3 (settling bench, 2026-12-25). The extracted core without its capacitances reads 6.1 uV, with only the capacitances on VEA and VEB 29.2 uV, and with all but those 25.7 uV, so no single coupling is to blame. Dropping the couplings between the emitters and the bias gates (IREF, ugate, ngate, agate) gave 41.5 uV, 2 pF on IREF or on ugate 35.3 and 41.5 uV, and moving the emitters' spines to the edge between supply spines changed nothing (47 uV). The crossed corners show the same at ff with high R and C at 70 C (25.8 uV with attempt 2), while the low R and C cases stay under 10 uV. It is not mended yet.
 
@@ -77,6 +77,8 @@ The first effect is the tail of VEA after a dVBE packet. The unit source gives Q
 The second effect is a shift of the unit mirror gate (ugate) of -35 to +15 uV that lasts over several cycles. The emitter steps reach IREF and ngate through the cascodes' Cgd and the extracted couplings (VEA to ngate 5.6 fF, IREF to ugate 8.0 fF), and ugate moves every unit current, so both emitters move by about 0.44 uV per uV of ugate. It is a common shift, so it barely moves dVBE, but the bench counts it. Holding only IREF (2 pF to VDD) left ugate moving by 20 to 35 uV.
 
 Lengthening PH1 alone does not help, because PH2 then loses the same time. With PH1 held 100 ns past the clock edge (an ideal source in place of CK at the PH1 gate) VEA after dVBE fell to 13.2 uV, but VEB rose to 23.6 uV, and 42.1 uV at 160 ns. With 2 pF on IREF and 4 pF on ugate, 120 ns of hold gave 8.9 uV on VEA and 19.3 uV on VEB. VEB is then most likely limited by the recovery of SUM, which reaches it through the 12 units of plate B during PH2 (SUM was not probed). With 60 ns of hold and the same two capacitors, VEB stays at 8.5 uV and VEA reads 17.5 uV, or 9.1 uV with the VEA wiring halved. Only that combination of all three met 10 uV, and with little margin, so a fix needs a shorter VEA time constant (more unit current, smaller plate units or much less VEA wiring) together with quieter bias gates, and no more than a small shift of the period toward PH1. None of these was checked at tt or fast_hot.
+
+**More unit current mends the settling but costs trim_up (attempts 2 and 3 on the circuit).** The tail of VEA is set by QA's own current, so we raised the unit sources' share of the array current and decoupled ugate to VDD with MIM capacitors. Hand runs of the slow_cold settling deck on the array of attempt 4 showed that neither part works alone: 4 pF on ugate with the 3:2 turnaround read 33.4 uV, and a 3:3 turnaround (1.5 times the current) without the capacitor 40.6 uV. A 3:3 turnaround with 4 pF read 3.1 uV, but it took trim_up at slow_cold from 5.28 to 5.07 C on the nominal part, because QB runs further into high injection at the top words. A 5:4 turnaround (1.2 times the current) with two MIM capacitors of 26 by 26 um (about 2.7 pF) met the row at every corner (8.3, 2.3 and 1.9 uV at slow_cold, tt and fast_hot) and kept the nominal trim_up at 5.20 C, but over the mismatch seeds at slow_cold 3 of the first 5 read trim_up of 4.82 to 4.95 C. The same array with the capacitors and the 3:2 turnaround read a lowest trim_up of 5.17 C over all 8 seeds, so the loss comes with the current (signoff sim runs, extracted core, 2026-12-25). Neither change is kept. A fix needs a faster VEA without more current in QB, for example less plate capacitance switched onto VEA or a larger QB.
 
 ## OTA
 
