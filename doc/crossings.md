@@ -9,17 +9,17 @@ The three corners of the specification pair slow transistors with cold and fast 
 | ff_hot_high_rc | ff | 70 C | 1.98 V | high |
 | ss_cold_low_rc | ss | 0 C | 1.62 V | low |
 
-Figures from `make crossings` on 2026-12-25, with the trim array of attempt 2:
+Figures from `make crossings` on 2026-12-25, with the trim array of attempt 4 (the design in CI):
 
 | bench and figure | limit | ss_hot | ff_cold_low_supply | ff_hot_high_rc | ss_cold_low_rc |
 |---|---|---|---|---|---|
-| bias: start-up, us | at most 20 | 4.19 | 3.81 | 4.61 | 3.33 |
-| core: trim_down, C | at least 5 | 6.61 | 5.44 | 6.86 | 5.52 |
-| core: trim_up, C | at least 5 | 6.47 | 5.17 | 6.78 | 5.09 |
-| core: trim_step, C | at most 0.25 | 0.2295 | 0.1983 | 0.2448 | 0.2029 |
-| core: ratio against supply, C/V | at most 0.5 | 0.054 | 0.053 | 0.063 | 0.049 |
+| bias: start-up, us | at most 20 | 4.29 | 3.86 | 4.69 | 3.45 |
+| core: trim_down, C | at least 5 | 6.61 | 5.00 | 6.41 | 5.37 |
+| core: trim_up, C | at least 5 | 6.39 | 4.79 (missed) | 6.26 | 5.03 |
+| core: trim_step, C | at most 0.25 | 0.2269 | 0.1774 | 0.2215 | 0.1953 |
+| core: ratio against supply, C/V | at most 0.5 | 0.172 | 0.053 | 0.064 | 0.090 |
 | ota: worst phase margin, deg | at least 60 | 73.5 | 67.2 | 73.6 | 65.9 |
-| settling: emitter error at word 0, uV | at most 10 | 7.5 | 8.3 | 25.8 (missed) | 7.3 |
+| settling: emitter error at word 0, uV | at most 10 | 17.5 (missed) | 14.1 (missed) | 22.6 (missed) | 8.5 |
 | preset: first decision after reset | 1 | 1 | 1 | 1 | 1 |
 
-Every block works at every case. The emitter settling misses at ff_hot_high_rc, where VEA is 25.8 uV short after a dVBE transfer and VEB 11.7 uV, against 2.2 uV at fast_hot with low R and C. It is not mended yet and stands in signoff/pending.
+Every block works at every case, and two rows miss. The trim range is narrowest with fast devices in the cold, where trim_up reads 4.79 C and trim_down 5.00 C. The array of attempt 3 read 4.98 and 5.16 C there (core bench, same case), so that case missed before attempt 4 as well, by less. The emitter settling misses at three cases, for the reason given at slow_cold in doc/failures.md: VEA's tail after a packet and the shift of the unit gate. Both stand in signoff/pending.
