@@ -35,28 +35,28 @@ Every MOS device is sized by the project's gm/ID tool (gmid/), from the target w
 
 ## Results
 
-The figures below come from `make test` in the CI run of 2026-12-25 on a fresh clone of commit a762637 with an empty HOME: SIGNOFF PASS for the drawn core (signoff/core.toml, with its planted layout fault caught by LVS) and SIGNOFF OPEN for the macro (signoff/thermometer.toml, every failure listed in signoff/pending, the planted Miller-capacitor fault caught), in 3387 s. The core is the extracted layout in every bench that holds it, and the other cells are schematics. Ranges are over 8 fixed mismatch seeds, nominal figures stand alone. No figure comes from the model, which is not built yet.
+The figures below come from `make test` in the CI run of 2026-12-26 on a fresh clone of commit 9a988ba with an empty HOME: SIGNOFF PASS for the drawn core (signoff/core.toml, with its planted layout fault caught by LVS) and SIGNOFF OPEN for the macro (signoff/thermometer.toml, every failure listed in signoff/pending, the planted Miller-capacitor fault caught), in 1420 s on 8 cores. The core is the extracted layout in every bench that holds it, and the other cells are schematics. Ranges are over 8 fixed mismatch seeds, nominal figures stand alone. No figure comes from the model, which is not built yet.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function: code less 128 mu, counts | -2 to 2 | -0.048 | -0.328 | -0.171 | met |
+| function: code less 128 mu, counts | -2 to 2 | -0.043 | -0.330 | -0.168 | met |
 | supply_current: average over 128 cycles, uA | at most 20 | 8.56 | | | met |
-| macro_current_word63: analog loop at word 63 with the counter's estimate, uA | at most 20 | 15.40 | | | met |
-| ota_stability: worst phase margin, both chop states, deg | at least 60 | 70.0, 62.4 to 71.0 | 72.6, 61.4 to 72.4 | 67.4, 60.9 to 70.0 | met |
-| bias_startup, us | at most 20 | 3.98, 3.84 to 4.36 | 4.46, 4.29 to 4.85 | 3.45, 3.36 to 3.79 | met |
-| trim_down: reading shift, word 32 to 0, C | at least 5 | 5.69, 5.46 to 5.87 | 5.57, 5.37 to 5.72 | 6.19, 5.93 to 6.43 | met |
-| trim_up: reading shift, word 32 to 63, C | at least 5 | 5.53, 5.23 to 5.77 | 5.38, 5.05 to 5.59 | 6.06, 5.75 to 6.35 | met |
-| trim_step: largest step between adjacent words, C | at most 0.25 | 0.199, 0.208 to 0.243 | 0.202, 0.209 to 0.238 | 0.213, 0.221 to 0.262 | one seed missed at fast_hot |
-| supply_sensitivity: core ratio against supply, C/V | at most 0.5 | 0.050 | 0.099 | 0.058 | met |
-| charge_error: chopped mean against the core's DC ratio, C | -1 to 1 | -1.33 to 0.33 | -1.33 to 0.03 | -1.48 to 0.36 | missed |
-| chop_residue: spread of the chopped mean, counts at 8192 cycles | at most 0.2 | 8.51 | 7.47 | 8.95 | missed |
-| emitter_settling: emitter error at word 0, uV | at most 10 | 6.7 | 47 | 13 | missed (extracted core) |
-| preset_first_decision: first decision after reset | 1 | 1, 1 | 1, 1 | 1, 1 | met |
+| macro_current_word63: analog loop at word 63 with the counter's estimate, uA | at most 20 | 15.34 | | | met |
+| ota_stability: worst phase margin, both chop states, deg | at least 60 | 70.0, 62.4 to 71.0 | 72.6, 61.4 to 72.4 | 67.3, 60.9 to 69.8 | met |
+| bias_startup, us | at most 20 | 4.03, 3.90 to 4.42 | 4.50, 4.35 to 4.84 | 3.51, 3.39 to 3.81 | met |
+| trim_down: reading shift, word 32 to 0, C | at least 5 | 5.70, 5.67 to 5.81 | 5.55, 5.49 to 5.63 | 6.28, 6.25 to 6.42 | met |
+| trim_up: reading shift, word 32 to 63, C | at least 5 | 5.49, 5.44 to 5.72 | 5.28, 5.20 to 5.53 | 6.10, 6.04 to 6.32 | met |
+| trim_step: largest step between adjacent words, C | at most 0.25 | 0.200, 0.213 to 0.252 | 0.202, 0.214 to 0.247 | 0.214, 0.236 to 0.276 | 1 and 3 seeds missed at tt and fast_hot |
+| supply_sensitivity: core ratio against supply, C/V | at most 0.5 | 0.052 | 0.106 | 0.061 | met |
+| charge_error: chopped mean against the core's DC ratio, C | -1 to 1 | -1.92 to 0.41 | -2.07 to -0.06 | -1.79 to 0.67 | missed |
+| chop_residue: spread of the chopped mean, counts at 8192 cycles | at most 0.2 | 9.63 | 8.62 | 10.10 | missed |
+| emitter_settling: emitter error at word 0, uV | at most 10 | 19.5 | 36.6 | 6.2 | missed at tt and slow_cold |
+| preset_first_decision: first decision after reset | 1 | 1 (4 seeds) | 1 (4 seeds) | 1 (4 seeds) | met |
 | trimmed_error, trimmed_error_mismatch, code_noise | model rows | | | | not built (model) |
 | ratio_agreement, code_agreement | agreement rows | | | | not built (agreement bench) |
 | logic_bench, logic_reset, flow_* | logic rows | | | | not built (RTL bench, flow) |
 
-The core's own configuration reads an area of 58017 um2 and passes DRC in KLayout and Magic and LVS in netgen. CI took longer than the 30 minutes aimed at, mostly in the three 128-cycle conversions (about 50 minutes each with every core busy) and the core's 64-word DC sweeps over 24 seeds; this stands in signoff/pending. doc/datasheet.md has the other figures of the same run, doc/crossings.md the crossed corners, and doc/failures.md each recorded attempt.
+The core's own configuration reads an area of 22037 um2 and passes DRC in KLayout and Magic and LVS in netgen. Its trim array (attempt 4) has 33 fixed and 126 switched devices, and the extracted core 298 devices, against 676 before, which brought CI under 30 minutes. doc/datasheet.md has the other figures of the same run and the conversions at the end words, doc/crossings.md the crossed corners, and doc/failures.md each recorded attempt.
 
 ## Two commands
 
@@ -65,7 +65,7 @@ On a fresh machine of the project's kind (Debian with ngspice 45, Icarus Verilog
     make conversion     # a 128-cycle conversion at tt: prints CODE and the reading
     make test           # unit tests, the size check and signoff run on every configuration
 
-Both install what they need first (scripts/setup: Debian and PyPI packages) and build the gm/ID tables and the counter from source. A conversion took about 50 minutes in the CI run above, with every core busy.
+Both install what they need first (scripts/setup: Debian and PyPI packages) and build the gm/ID tables and the counter from source. A conversion took about 22 minutes in the CI run above, with every core busy at first.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in the list of open items, signoff/pending, which CI prints after every run.
 

@@ -61,35 +61,47 @@ The curves below are from the first, complementary array and are kept for compar
 
 ## Characteristics
 
-Figures from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-25 on a fresh clone of commit a762637. The core is the extracted layout and the other cells are schematics; nothing here comes from the model. The corners are tt at 27 C and 1.8 V, slow_cold (ss, high R and C) at 0 C and 1.62 V, and fast_hot (ff, low R and C) at 70 C and 1.98 V. Ranges are over the 8 fixed mismatch seeds.
+Figures from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-26 on a fresh clone of commit 9a988ba. The core is the extracted layout (trim array of attempt 4) and the other cells are schematics; nothing here comes from the model. The corners are tt at 27 C and 1.8 V, slow_cold (ss, high R and C) at 0 C and 1.62 V, and fast_hot (ff, low R and C) at 70 C and 1.98 V. Ranges are over the 8 fixed mismatch seeds.
 
 | figure | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
 | CODE of a 128-cycle conversion | 65 | 59 | 74 | ones |
-| code less 128 mu (function, limit 2) | -0.048 | -0.328 | -0.171 | counts |
-| mu from VEA and VEB in the same run | 0.50819 | 0.46350 | 0.57946 | |
-| mu_eff, residue-corrected | 0.50731 | 0.46212 | 0.57888 | |
-| VBE (VEA), dVBE in the conversion | 632.19, 54.44 | 688.06, 49.54 | 542.26, 62.26 | mV |
-| supply current of the analog macro, word 32 | 8.56 | 7.48 | 10.55 | uA |
-| trim_down, word 32 to 0 | 5.69 (5.46 to 5.87) | 5.57 (5.37 to 5.72) | 6.19 (5.93 to 6.43) | C |
-| trim_up, word 32 to 63 | 5.53 (5.23 to 5.77) | 5.38 (5.05 to 5.59) | 6.06 (5.75 to 6.35) | C |
-| trim_step, largest between adjacent words (limit 0.25) | 0.199 (0.208 to 0.243) | 0.202 (0.209 to 0.238) | 0.213 (0.221 to 0.262) | C |
-| core ratio against supply | 0.050 | 0.099 | 0.058 | C/V |
+| code less 128 mu (function, limit 2) | -0.043 | -0.330 | -0.168 | counts |
+| mu from VEA and VEB in the same run | 0.50815 | 0.46351 | 0.57944 | |
+| mu_eff, residue-corrected | 0.50733 | 0.46212 | 0.57892 | |
+| VBE (VEA), dVBE in the conversion | 632.17, 54.43 | 688.08, 49.54 | 542.20, 62.25 | mV |
+| supply current of the analog macro, word 32 | 8.56 | 7.48 | 10.54 | uA |
+| trim_down, word 32 to 0 | 5.70 (5.67 to 5.81) | 5.55 (5.49 to 5.63) | 6.28 (6.25 to 6.42) | C |
+| trim_up, word 32 to 63 | 5.49 (5.44 to 5.72) | 5.28 (5.20 to 5.53) | 6.10 (6.04 to 6.32) | C |
+| trim_step, largest between adjacent words (limit 0.25) | 0.200 (0.213 to 0.252) | 0.202 (0.214 to 0.247) | 0.214 (0.236 to 0.276) | C |
+| core ratio against supply | 0.052 | 0.106 | 0.061 | C/V |
 | dVBE at DC, against (kT/q) ln 8 | 54.43 / 53.78 | 49.54 / 48.95 | 62.25 / 61.49 | mV |
-| core current at words 0, 32, 63 | 1.98, 4.16, 9.83 | 1.56, 3.62, 9.78 | 2.68, 5.12, 10.66 | uA |
-| OTA worst phase margin, both chop states | 70.0 (62.4 to 71.0) | 72.6 (61.4 to 72.4) | 67.4 (60.9 to 70.0) | deg |
-| bias start-up | 3.98 (3.84 to 4.36) | 4.46 (4.29 to 4.85) | 3.45 (3.36 to 3.79) | us |
-| charge error of the chopped mean against the core's DC ratio (limit 1) | -1.33 to +0.33 | -1.33 to +0.03 | -1.48 to +0.36 | C |
-| OTA offset read from the step of SUM at the chop | -7.97 to +13.05 | -7.85 to +12.46 | -8.00 to +13.09 | mV |
-| emitter settling at word 0 (limit 10) | 6.7 | 47 | 13 | uV |
-| first decision after reset, seeds 1 and 2 | 1, 1 | 1, 1 | 1, 1 | |
-In this run the first decision was judged at seeds 1 and 2, whose OTA offsets turned out to have the same sign with the drawn core (+3.4 and +7.4 mV at tt). The row now takes seeds 1 to 4. Seed 4 reads -5.2 mV at tt, and all four read a first decision of 1 at every corner (preset bench, 2026-12-25, after the CI run).
+| core current at words 0, 32, 63 | 1.97, 4.16, 9.77 | 1.57, 3.62, 9.61 | 2.65, 5.11, 10.70 | uA |
+| OTA worst phase margin, both chop states | 70.0 (62.4 to 71.0) | 72.6 (61.4 to 72.4) | 67.3 (60.9 to 69.8) | deg |
+| bias start-up | 4.03 (3.90 to 4.42) | 4.50 (4.35 to 4.84) | 3.51 (3.39 to 3.81) | us |
+| charge error of the chopped mean against the core's DC ratio (limit 1) | -1.92 to +0.41 | -2.07 to -0.06 | -1.79 to +0.67 | C |
+| spread of the chopped mean (limit 0.2) | 9.63 | 8.62 | 10.10 | counts at 8192 cycles |
+| emitter settling at word 0 (limit 10) | 19.5 | 36.6 | 6.2 | uV |
+| first decision after reset, seeds 1 to 4 | 1 | 1 | 1 | |
 
-The trim figures are reading shifts at DC, converted with each part's own slope of mu at word 32. trim_step over the seeds misses at fast_hot on one seed, where the carry from word 15 to 16 moves 62 switched devices at once. The charge error is the ratio delivered as charge, averaged over the two chop states, less the core's DC ratio. Its spread comes from the threshold mismatch of the two right-plate switches, a constant charge every cycle that the two-point trim's offset takes up but that the chop cannot cancel (doc/failures.md).
+The trim figures are reading shifts at DC, converted with each part's own slope of mu at word 32. trim_step over the seeds misses on one seed at tt and three at fast_hot, each at a carry (words 7 to 8 or 15 to 16). The charge error is the ratio delivered as charge, averaged over the two chop states, less the core's DC ratio. Its spread comes from the threshold mismatch of the two right-plate switches, a constant charge every cycle that the two-point trim's offset takes up but that the chop cannot cancel (doc/failures.md). The emitter settling misses at slow_cold and tt, where QA's emitter has not recovered from the last packet when it is sampled (doc/failures.md).
+
+## Conversions at the end words
+
+A part trimmed to word 0 or 63 is an ordinary part, so the whole loop was also run at the end words at slow_cold and fast_hot (`signoff sim signoff/thermometer.toml conversion --corner C --at word=W --samples 0`, extracted core, commit e44780d, outside CI). mu_eff is the residue-corrected ratio of the conversion and the DC ratio comes from the core bench of the same design. Their difference is the charge error of the nominal part, converted with the corner's slope of mu.
+
+| corner, word | CODE | code less 128 mu | mu | mu_eff | core DC ratio | mu_eff less DC ratio | supply current |
+|---|---|---|---|---|---|---|---|
+| slow_cold, 0 | 60 | -0.45 | 0.47227 | 0.47077 | 0.47246 | -1.04 C | 5.43 uA |
+| slow_cold, 63 | 58 | -0.23 | 0.45496 | 0.45363 | 0.45496 | -0.83 C | 13.46 uA |
+| fast_hot, 0 | 75 | -0.49 | 0.58977 | 0.58924 | 0.58975 | -0.31 C | 8.08 uA |
+| fast_hot, 63 | 73 | +0.11 | 0.56942 | 0.56892 | 0.56943 | -0.31 C | 16.14 uA |
+
+The function row holds at both end words at both corners. The charge error of the nominal part moves by 0.2 C between the end words at slow_cold and not at all at fast_hot, so a part's trim word shifts it little, and the two-point trim takes the rest up as part of the offset.
 
 ## Supply current
 
-The analog loop (bias, core, phases, integrator, OTA and comparator) draws 14.20 uA at word 63 and tt in the charge bench of the same CI run, 15.40 uA with the counter's estimated 1.2 uA. A 128-cycle conversion at word 63 with the array of attempt 2 read 15.76 uA with the counter's estimate (conversion bench, tt, 2026-12-25, outside CI). The counter's own current is not simulated until it has been through the flow.
+The analog loop (bias, core, phases, integrator, OTA and comparator) draws 14.14 uA at word 63 and tt in the charge bench of the same CI run, 15.34 uA with the counter's estimated 1.2 uA. The conversions at the end words above read 13.46 uA at slow_cold and 16.14 uA at fast_hot at word 63, without the counter. The counter's own current is not simulated until it has been through the flow.
 
 ## Layout
 

@@ -76,9 +76,9 @@ The first effect is the tail of VEA after a dVBE packet. The unit source gives Q
 
 The second effect is a shift of the unit mirror gate (ugate) of -35 to +15 uV that lasts over several cycles. The emitter steps reach IREF and ngate through the cascodes' Cgd and the extracted couplings (VEA to ngate 5.6 fF, IREF to ugate 8.0 fF), and ugate moves every unit current, so both emitters move by about 0.44 uV per uV of ugate. It is a common shift, so it barely moves dVBE, but the bench counts it. Holding only IREF (2 pF to VDD) left ugate moving by 20 to 35 uV.
 
-Lengthening PH1 alone does not help, because PH2 then loses the same time. With PH1 held 100 ns past the clock edge (an ideal source in place of CK at the PH1 gate) VEA after dVBE fell to 13.2 uV, but VEB rose to 23.6 uV, and 42.1 uV at 160 ns. With 2 pF on IREF and 4 pF on ugate, 120 ns of hold gave 8.9 uV on VEA and 19.3 uV on VEB. VEB is then most likely limited by the recovery of SUM, which reaches it through the 12 units of plate B during PH2 (SUM was not probed). With 60 ns of hold and the same two capacitors, VEB stays at 8.5 uV and VEA reads 17.5 uV, or 9.1 uV with the VEA wiring halved. Only that combination of all three met 10 uV, and with little margin, so a fix needs a shorter VEA time constant (more unit current, smaller plate units or much less VEA wiring) together with quieter bias gates, and no more than a small shift of the period toward PH1. None of these was checked at tt or fast_hot.
+Lengthening PH1 (the first settling attempt) does not help alone, because PH2 then loses the same time. With PH1 held 100 ns past the clock edge (an ideal source in place of CK at the PH1 gate) VEA after dVBE fell to 13.2 uV, but VEB rose to 23.6 uV, and 42.1 uV at 160 ns. With 2 pF on IREF and 4 pF on ugate, 120 ns of hold gave 8.9 uV on VEA and 19.3 uV on VEB. VEB is then most likely limited by the recovery of SUM, which reaches it through the 12 units of plate B during PH2 (SUM was not probed). With 60 ns of hold and the same two capacitors, VEB stays at 8.5 uV and VEA reads 17.5 uV, or 9.1 uV with the VEA wiring halved. Only that combination of all three met 10 uV, and with little margin, so a fix needs a shorter VEA time constant (more unit current, smaller plate units or much less VEA wiring) together with quieter bias gates, and no more than a small shift of the period toward PH1. None of these was checked at tt or fast_hot.
 
-**More unit current mends the settling but costs trim_up (attempts 2 and 3 on the circuit).** The tail of VEA is set by QA's own current, so we raised the unit sources' share of the array current and decoupled ugate to VDD with MIM capacitors. Hand runs of the slow_cold settling deck on the array of attempt 4 showed that neither part works alone: 4 pF on ugate with the 3:2 turnaround read 33.4 uV, and a 3:3 turnaround (1.5 times the current) without the capacitor 40.6 uV. A 3:3 turnaround with 4 pF read 3.1 uV, but it took trim_up at slow_cold from 5.28 to 5.07 C on the nominal part, because QB runs further into high injection at the top words. A 5:4 turnaround (1.2 times the current) with two MIM capacitors of 26 by 26 um (about 2.7 pF) met the row at every corner (8.3, 2.3 and 1.9 uV at slow_cold, tt and fast_hot) and kept the nominal trim_up at 5.20 C, but over the mismatch seeds at slow_cold 3 of the first 5 read trim_up of 4.82 to 4.95 C. The same array with the capacitors and the 3:2 turnaround read a lowest trim_up of 5.17 C over all 8 seeds, so the loss comes with the current (signoff sim runs, extracted core, 2026-12-25). Neither change is kept. A fix needs a faster VEA without more current in QB, for example less plate capacitance switched onto VEA or a larger QB.
+**More unit current mends the settling but costs trim_up (settling attempts 2 and 3).** The tail of VEA is set by QA's own current, so we raised the unit sources' share of the array current and decoupled ugate to VDD with MIM capacitors. Hand runs of the slow_cold settling deck on the array of attempt 4 showed that neither part works alone: 4 pF on ugate with the 3:2 turnaround read 33.4 uV, and a 3:3 turnaround (1.5 times the current) without the capacitor 40.6 uV. A 3:3 turnaround with 4 pF read 3.1 uV, but it took trim_up at slow_cold from 5.28 to 5.07 C on the nominal part, because QB runs further into high injection at the top words. A 5:4 turnaround (1.2 times the current) with two MIM capacitors of 26 by 26 um (about 2.7 pF) met the row at every corner (8.3, 2.3 and 1.9 uV at slow_cold, tt and fast_hot) and kept the nominal trim_up at 5.20 C, but over the mismatch seeds at slow_cold 3 of the first 5 read trim_up of 4.82 to 4.95 C. The same array with the capacitors and the 3:2 turnaround read a lowest trim_up of 5.17 C over all 8 seeds, so the loss comes with the current (signoff sim runs, extracted core, 2026-12-25). Neither change is kept. A fix needs a faster VEA without more current in QB, for example less plate capacitance switched onto VEA or a larger QB.
 
 ## OTA
 
@@ -126,7 +126,7 @@ Lengthening PH1 alone does not help, because PH2 then loses the same time. With 
 
 **A conversion took most of an hour.** The 128-cycle conversion at word 63 and tt ran for about 60 minutes on a shared core. Most of the time went into the 0.25 ns corners through each decision, because ngspice restarts at a tenth of the gap after every corner: 17 cycles of the charge bench took 217 s with them and 84 s without. Corners every 1 ns give steps of 0.1 to 0.4 ns there. On the 24-cycle loop check at tt (benches/loop.sp) they read the same decisions and a mu_eff of 0.495957, against 0.495955 with 0.25 ns steps throughout and 0.496105 with the old corners, in 53 s against 179 s and 79 s.
 
-**Every operating point of the core bench took about 500 Newton iterations.** The kit is read in HSPICE mode, in which ngspice starts every op cold and also makes every dc sweep point a full op, and the bias (the beta multiplier with its start-up) does not converge from a cold start without dynamic gmin stepping. The 74 ops of one core bench run took 199 s at tt. Nodesets near the typical solution on the bias and core nets cut each op to about 20 iterations, and the trim word is now stepped with alter instead of a new parse. With the default tolerance, Newton stopped several microvolts short on VEB - VEA and moved the ratio of word 63 by 27 ppm (trim_step 0.206 against 0.199 C), because it converges slowly there. With reltol 1e-7 and vntol 1e-9 every figure agrees with the gmin-stepped run within 1e-4 C, in 70 s (tt, extracted core, runs by hand on one core).
+**Every operating point of the core bench took about 500 Newton iterations.** The kit is read in HSPICE mode, in which ngspice starts every op cold and also makes every dc sweep point a full op, and the bias (the beta multiplier with its start-up) does not converge from a cold start without dynamic gmin stepping. The 74 ops of one core bench run took 199 s at tt. Nodesets near the typical solution on the bias and core nets cut each op to about 20 iterations, and the trim word is now stepped with alter instead of a new parse. With the default tolerance, Newton stopped several microvolts short on VEB - VEA and moved the ratio of word 63 by 27 ppm (trim_step 0.206 against 0.199 C), because it converges slowly there. With reltol 1e-7 and vntol 1e-9 every figure agrees with the gmin-stepped run within 1e-4 C, in 70 s (tt, extracted core, runs by hand on one core). At that tolerance one op in the CI run of 9a988ba (word 16 of fast_hot seed 3, one of 1998) failed gmin and source stepping and was found by ngspice's transient fallback, which signoff notes. That run's deck, run again by hand without nodesets at the default tolerance (every op gmin-stepped), read the same trim_step (0.242226 C) and trim_down and trim_up within 0.001 and 0.002 C. With reltol 1e-6 the op converged without the fallback, but trim_down moved by 0.004 C, so the tight tolerance stays.
 
 **Hand runs of a sample deck did not reproduce its figures.** A copied run folder, run by hand, drew other mismatch values, because signoff's .spiceinit sets ngbehavior=hsa. Hand runs now copy that file too.
 
