@@ -12,7 +12,7 @@ Vbias vbias 0 {vsup}
 Vcore vcore 0 {vsup}
 Vint vint 0 {vsup}
 
-XB vbias 0 iref vbn vcm bias
+Xbias vbias 0 iref vbn vcm bias
 XC vcore 0 iref trim0 trim1 trim2 trim3 trim4 trim5 vea veb core
 
 * trim pins from a pad-like source
@@ -38,12 +38,9 @@ XMOTA vcm vbn 0 0 sky130_fd_pr__nfet_01v8 W=0.51 L=2 nf=1 ad=0.1479 as=0.1479 pd
 
 Btemp tnode 0 V=temper
 
-* A cold operating point of the bias needs about 500 Newton iterations of gmin
-* stepping, and every op here starts cold. Starting points near the typical
-* solution cut that to about 20; the solution itself does not depend on them.
-.nodeset v(vbn)=0.68 v(vcm)=0.30 v(xb.ncas)=0.82 v(xb.ncas_drain)=0.75 v(xb.follow)=0.56
-.nodeset v(xb.degen)=0.13 v(xb.degen_drain)=0.23 v(xb.buffer_ref)=0.90
-.nodeset v(xb.pgate)={vsup-0.87} v(iref)=0.69 v(xc.agate)={vsup-0.83} v(xc.ugate)={vsup-0.92}
+* Every op here starts cold, so bias and core start from values near their solution.
+.include $ROOT/benches/bias_nodesets.inc
+.nodeset v(iref)=0.69 v(xc.agate)={vsup-0.83} v(xc.ugate)={vsup-0.92}
 .nodeset v(xc.ngate)=0.59 v(xc.ncas)=0.78 v(vea)=0.63 v(veb)=0.69
 
 .control

@@ -45,11 +45,9 @@ Rrst rstsrc rst 1k
 Rcmp cmpsrc cmp 1k
 Rchop chopsrc chop 1k
 
-* Every op here starts cold, which takes the bias and the OTA in unity gain about
-* 500 Newton iterations of gmin stepping. Starting points near the typical
-* solution cut that to about 30; the solution itself does not depend on them.
-.nodeset v(vbn)=0.68 v(vcm)=0.30 v(xbias.ncas)=0.82 v(xbias.ncas_drain)=0.75 v(xbias.follow)=0.56
-.nodeset v(xbias.degen)=0.13 v(xbias.degen_drain)=0.23 v(xbias.buffer_ref)=0.90 v(xbias.pgate)={vdd-0.87}
+* Every op here starts cold, so the bias and the OTA in unity gain start from values
+* near their solution.
+.include $ROOT/benches/bias_nodesets.inc
 .nodeset v(out)=0.30 v(sum)=0.30 v(xota.x)=0.68 v(xota.mg)=0.68 v(xota.tail)={vdd-0.40} v(xota.pb)={vdd-1.07}
 
 .control
