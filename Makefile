@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 BUILD  := build
 JOBS   ?= $(shell nproc)
 
-.PHONY: all deps tables plots size rtl steps layout test signoff conversion crossings clean
+.PHONY: all deps tables plots size rtl steps layout logic flow test signoff conversion crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -42,6 +42,16 @@ rtl: $(BUILD)/rtl/control.vvp
 $(BUILD)/rtl/control.vvp: rtl/control.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# self-checking bench of the counter in Icarus
+logic:
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/control_tb.vvp benches/control_tb.sv rtl/control.sv
+	vvp -n $(BUILD)/logic/control_tb.vvp
+
+# the counter through the kit's OpenROAD flow, with its slack, violations and current
+flow:
+	flow/run.sh
 
 # time-step hints for the conversion bench
 steps: $(BUILD)/benches/decision_steps.inc $(BUILD)/benches/charge_stream.inc

@@ -61,8 +61,9 @@ Vpar_counter par_counter 0 {counter_current_estimate_ua}
 
 * BS is driven, so the comparator is only a load and needs none of the conversion
 * bench's short steps. Their corners moved the charge figure by up to 0.18 C, while
-* plain 5 ns steps read within 0.003 C of 0.25 ns steps throughout.
-.option method=gear
+* plain 5 ns steps read within 0.003 C of 0.25 ns steps throughout. KLU reads the same
+* figures as the default solver at tt and word 63, in less time.
+.option method=gear klu
 .tran 0.25n {(2*half+1.2)*tclk} 0 5n
 
 .control
