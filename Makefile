@@ -4,6 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 BUILD  := build
 JOBS   ?= $(shell nproc)
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all deps tables plots size rtl steps layout logic flow test signoff conversion crossings clean
 
