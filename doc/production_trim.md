@@ -13,6 +13,23 @@ Only 8192-cycle conversions are used for trim reads, because one count at 128 cy
 
 A single-point trim sets only the word, from the 25 C read, and keeps the nominal A and B.
 
+## Procedure as code
+
+Steps 3 and 4 are `two_point` in trim/procedure.py, and the single-point trim is `single_point`. Both take the reads at the nominal word with the die temperature as the tester believes it, and production's table of the array (trim/steps_tt.csv, the nominal part's mu at every word at 25 C and 60 C, written by trim/characterize.py from the extracted core at tt and 1.8 V).
+
+From a read mu_k at temperature T_k we get S_k = alpha dVBE(T_k) / mu_k, and the part's mu at word w is predicted as 1/mu_k(w) = 1/mu_k + 1/mu_nom(w, T_k) - 1/mu_nom(32, T_k). The two-point trim picks the word whose predicted S equals the nominal S on average over the two insertions, and draws A and B through the predicted mu of that word at both insertions. The single-point trim picks the word whose predicted S equals the nominal S at its one insertion.
+
+| result | meaning |
+|---|---|
+| word | array word to write to the TRIM pins |
+| a, b | T = a mu + b for that word |
+| clamped | the nulling word lies beyond 0 to 63, so the end word is returned |
+| vbe_error_mv | the part's PTAT error of VBE at 25 C, as estimated from the reads |
+
+A ValueError is raised for a code outside 0 to cycles (or a code of 0, which gives no ratio), a length other than 128, 512, 2048 or 8192 cycles, equal insertion temperatures, a nominal word outside 0 to 63, and a table without 64 finite ratios per temperature.
+
+We null the mean error of S rather than its slope because the array's steps are nearly constant in S, not PTAT. From word 32 to either end the array moves S by about 22.7 mV, but changes its rise from 25 C to 60 C by only +0.42 mV (word 0) to -0.30 mV (word 63), about 0.003 mV per word near word 32. One count of an 8192-cycle read moves S by about 0.3 mV, so a word chosen by the slope would follow the quantisation of the reads (one count at 25 C moved a nominal part from word 11 to word 56). One word moves the mean of S by about 0.72 mV, so the word chosen from the mean moves by at most one word for one count. The two-point line then takes up the part's gain and offset, whatever its word.
+
 ## Insertion accuracy
 
 The die temperature at each insertion must be known within 0.4 C. The fitted line passes through both insertion points, so their errors extrapolate to the ends of the range. With errors e25 and e60 at the two insertions, the reading error at temperature T is
@@ -33,4 +50,4 @@ which is largest at 0 C when the two errors have opposite signs, 2.43 times the 
 | die temperature at the two insertions (0.4 C each) | 0.97 C |
 | total, against the 2.0 C limit | 1.87 C worst case |
 
-The budget lines are the plan's estimates. The model that checks them, with the trim procedure as code and the insertion error as an input, is not built yet, and neither is the supply term (a part trimmed at 1.8 V and read at 1.62 or 1.98 V). Both stand in the pending list.
+The budget lines are the plan's estimates and stay so until the model prints them. The model, which will run the procedure above with the insertion error as an input, is not built yet, and neither is the supply term (a part trimmed at 1.8 V and read at 1.62 or 1.98 V). Both stand in the pending list.
