@@ -1,0 +1,1 @@
+"""Python model of the thermometer: core, charge, loop and noise from block simulations."""
