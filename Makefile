@@ -32,6 +32,7 @@ plots: tables layout
 	$(PYTHON) -m gmid plot --out doc/img
 	$(PYTHON) doc/plot_trim.py --out doc/img
 	$(LAYOUT_PYTHON) layout/plot.py --gds $(BUILD)/layout/core.gds --out doc/img/core_layout.png
+	$(PYTHON) doc/plot_model.py --run $(BUILD)/signoff/thermometer/spec/model --out doc/img
 
 # rewrite W and L from the sizing targets beside each device
 size: tables

@@ -11,13 +11,15 @@ def conversion(mu_chop0, mu_chop1, cycles):
 
     The integrator starts shorted. The first decision is the latch's preset one, every
     later one is a one while the integrated charge, in units of S, is above zero. Packets
-    1 to N/2 see CHOP = 0 and the rest CHOP = 1, and a one delivers mu - 1, a zero mu."""
+    1 to N/2 see CHOP = 0 and the rest CHOP = 1, and a one delivers mu - 1, a zero mu.
+    A ratio outside 0 to 1 saturates the loop as it does the integrator: every decision
+    is a one, or every one but the preset is a zero."""
     if cycles not in LENGTHS:
         raise ValueError(f"{cycles} cycles is not a conversion length {LENGTHS}")
     mu_chop0 = np.asarray(mu_chop0, dtype=float)
     mu_chop1 = np.broadcast_to(np.asarray(mu_chop1, dtype=float), mu_chop0.shape)
-    if np.any((mu_chop0 <= 0) | (mu_chop0 >= 1) | (mu_chop1 <= 0) | (mu_chop1 >= 1)):
-        raise ValueError("a delivered ratio lies outside 0 to 1")
+    if not (np.all(np.isfinite(mu_chop0)) and np.all(np.isfinite(mu_chop1))):
+        raise ValueError("a delivered ratio is not finite")
 
     return decisions(mu_chop0, mu_chop1, cycles).sum(axis=0)
 

@@ -1,4 +1,4 @@
-"""Code noise of a conversion, from the spectra of ngspice's .noise."""
+"""Code noise of a conversion, an estimate from the spectra of ngspice's .noise."""
 
 from dataclasses import dataclass
 
@@ -33,6 +33,14 @@ def box_weight(frequency, cycles, period):
     with np.errstate(divide="ignore", invalid="ignore"):
         weight = np.sin(phase * cycles) ** 2 / (cycles ** 2 * np.sin(phase) ** 2)
     return np.where(np.abs(np.sin(phase)) < 1e-15, 1.0, weight)
+
+
+def share(frequency, part, whole):
+    """Fraction of the integrated noise `whole` that `part` makes, both PSDs on one grid."""
+    total = integrate(frequency, whole)
+    if total <= 0:
+        raise ValueError("a noise share needs a spectrum with some noise in it")
+    return integrate(frequency, part) / total
 
 
 def sampled_variance(frequency, density, weight, cycles, period):
@@ -83,10 +91,13 @@ def code_noise(cycles, period, temperature_c, mu, reference, unit_capacitance, p
     reference is S = VBE + alpha dVBE. A one samples VEA on Cu, a zero delivers dVBE on
     alpha Cu, and each branch is weighted by its share of the packets. That is exact for
     noise that is white from packet to packet and overstates slow noise by 1/mu. The OTA's
-    spectrum is the output of its own devices in unity gain, whose bandwidth is above that
-    of the integrating phase. VCM's noise is left out of it, since the plate samples VCM in
-    PH1 and SUM follows VCM in PH2. The OTA's noise enters every packet through the whole
-    right plate, with the sign of CHOP."""
+    spectrum is that of its own devices at SUM in the integrating phase (PH2, the 13 plate
+    units on SUM, Cint to OUT), since a packet's charge is fixed by SUM when PH2 ends. VCM's
+    noise is left out of it, since the plate samples VCM in PH1 and SUM follows VCM in PH2.
+    The OTA's noise enters every packet through the whole right plate, with the sign of CHOP.
+
+    Every term is an estimate from .noise of a circuit held in one phase, because ngspice
+    has no periodic noise analysis. The sampled spectra are taken as stationary."""
     emitter = (mu * sampled_variance(*vea_spectrum, box_weight, cycles, period)
                + (1 - mu) * alpha ** 2 * sampled_variance(*dvbe_spectrum, box_weight, cycles, period)) / reference ** 2
 

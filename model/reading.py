@@ -17,6 +17,12 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def envelope(curves):
+    """The error of largest magnitude at each temperature, with its sign."""
+    stack = np.vstack(curves)
+    return stack[np.argmax(np.abs(stack), axis=0), np.arange(stack.shape[1])]
+
+
 def reading_error(part, word, a, b, vdd=1.8, cycles=8192, span=SPAN):
     """T = a code/N + b less the true temperature, quantisation included."""
     codes = part.code(span, cycles, word, vdd)

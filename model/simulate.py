@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from charge_stream import bitstream, pwl  # noqa: E402
 
 PERIOD = 1e-6
-HALF = 3                       # cycles in each chop state of a charge run
+HALF = 2                       # cycles in each chop state of a charge run
 STREAM_RATIO = 0.52            # alternates at every ratio from 0.40 to 0.62 over so few cycles
 NOMINAL_VDD = 1.8
 UNITS_ON_PLATE = 13            # Cu and alpha Cu share the right plate
@@ -174,12 +174,14 @@ def charge_lines(point, folder):
     ]
 
 
-def noise_lines(name, output, source, point, folder, sources=True):
+def noise_lines(name, output, source, point, folder, sources=True, probes=()):
     # With sources, every source's own contribution is kept (one point a summary) and the
     # noise plot is written whole, so the OTA's devices can be told from the rest.
+    probe = [f"wrdata {folder}/op_{name}.txt " + " ".join(probes)] if probes else []
     return set_point(point) + [
         "option reltol=1e-5 vntol=1e-8",
         "op",
+    ] + probe + [
         f"noise v({output}) {source} dec 10 1 10g" + (" 1" if sources else ""),
         f"echo \"noise {name} $curplot\"",
         f"wrdata {folder}/noise_{name}_total.txt onoise_total",
@@ -187,6 +189,21 @@ def noise_lines(name, output, source, point, folder, sources=True):
         "set filetype=ascii",
         f"write {folder}/noise_{name}.raw",
     ]
+
+
+# SUM's DC path in the integrating phase. It follows every kit instance, so the mismatch
+# draws stay those of the part. 1 Gohm keeps the junction leakage at SUM from moving OUT
+# (1 Tohm left OUT at the rail), and its own noise is read from the run.
+DC_PATH = "Rdc_path sum out 1e9\n"
+INTEGRATING_PROBES = ("v(ph2)", "v(ph1)", "v(rst)", "v(bs)", "v(xint.rp)", "v(sum)", "v(out)")
+
+
+def integrating_lines(name, point, folder):
+    """.noise at SUM with the loop held in PH2 of a one on the VBE branch: the right plate's
+    13 units on SUM, Cint to OUT and the comparator on OUT. RST is off, so the OTA sees the
+    integrating phase's feedback and load and not unity gain through the reset switch."""
+    return ["alter vclk_level dc = 1", "alter vrst_level dc = 0"] + \
+        noise_lines(name, "sum", "vnoise_in", point, folder, probes=INTEGRATING_PROBES)
 
 
 RESISTOR_CHECK = """* res_high_po alone, to see that it makes thermal noise in .noise
@@ -361,11 +378,26 @@ def source_totals(vectors):
         cuts = [k for k, char in enumerate(name) if char in "._"]
         if any(name[:k] in names for k in cuts):
             continue
-        kind, _, path = name.partition(".")
-        if kind == "onoise" and path.startswith("m."):
+        kind, dot, path = name.partition(".")
+        if not dot:
+            path = name[len("onoise_"):]
+        elif kind == "onoise" and path.startswith("m."):
             path = path[2:]
         totals[path] = vectors[name]
     return totals
+
+
+def read_integrating_op(path, vdd):
+    """The integrating run's operating point must be PH2 of a one with RST open, the right
+    plate on SUM and OUT inside its range."""
+    ph2, ph1, rst, bs, plate, summing, out = read_columns(path, len(INTEGRATING_PROBES))[0, 1:]
+    level = vdd / 2
+    if not (ph2 > level and ph1 < level and rst < level and bs > level):
+        raise SimulationError(f"integrating noise run not held in PH2 with RST open: PH2 {ph2:.2f} V, "
+                              f"PH1 {ph1:.2f} V, RST {rst:.2f} V, BS {bs:.2f} V")
+    if abs(plate - summing) > 1e-3 or not 0.15 < out < vdd - 0.3:
+        raise SimulationError(f"integrating noise run: right plate {plate:.4f} V against SUM {summing:.4f} V, "
+                              f"OUT {out:.3f} V")
 
 
 def read_noise(folder, name):
@@ -444,11 +476,11 @@ def simulate_words(folder, header, netlist, op_points, noise_point=None):
     for point in op_points:
         control += op_lines(point, folder)
         expected.append(("op", point.tag))
-    circuit = part_circuit(header, netlist)
+    circuit = part_circuit(header, netlist) + DC_PATH
     if noise_point is not None:
         control += noise_lines("core_vea", "vea", "vcore", noise_point, folder)
         control += noise_lines("core_dvbe", "veb,vea", "vcore", noise_point, folder, sources=False)
-        control += noise_lines("ota", "out", "vnoise_in", noise_point, folder)
+        control += integrating_lines("ota", noise_point, folder)
         expected += [("noise", "core_vea"), ("noise", "core_dvbe"), ("noise", "ota")]
     deck = write_deck(folder, "words", circuit, control)
     log = run_ngspice(deck, folder)
@@ -463,6 +495,7 @@ def simulate_words(folder, header, netlist, op_points, noise_point=None):
         results.ops[point] = read_op(folder / f"op_{point.tag}.txt", point)
     if noise_point is not None:
         # The raw files with every source run to 16 MB each, so they go once read.
+        read_integrating_op(folder / "op_ota.txt", noise_point.vdd)
         for name in ("core_vea", "core_dvbe", "ota"):
             results.noise[name] = read_noise(folder, name)
             Path(folder, f"noise_{name}.raw").unlink()

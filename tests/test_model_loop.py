@@ -56,7 +56,12 @@ def test_refuses_other_lengths_and_ratios():
     with pytest.raises(ValueError):
         conversion(0.5, 0.5, 1000)
     with pytest.raises(ValueError):
-        conversion(1.2, 0.5, 128)
+        conversion(float("nan"), 0.5, 128)
+
+
+def test_ratio_beyond_the_ends_saturates():
+    assert conversion(1.2, 1.3, 128) == 128
+    assert conversion(-0.1, -0.2, 128) == 1
 
 
 BENCH = """

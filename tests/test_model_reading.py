@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.charge import ChargeError, interpolate
-from model.reading import worst
+from model.reading import envelope, worst
 
 
 def test_worst_keeps_the_largest_magnitude_in_either_order():
@@ -10,6 +10,12 @@ def test_worst_keeps_the_largest_magnitude_in_either_order():
     assert worst([-1.2, 0.3]) == -1.2
     assert worst([1.2, -0.3]) == 1.2
     assert worst([-0.3, 1.2]) == 1.2
+
+
+def test_envelope_keeps_the_signed_worst_at_each_temperature_in_either_order():
+    first, second = np.array([0.3, -1.2, 0.0]), np.array([-0.5, 0.4, 0.2])
+    assert list(envelope([first, second])) == [-0.5, -1.2, 0.2]
+    assert list(envelope([second, first])) == [-0.5, -1.2, 0.2]
 
 
 def test_worst_over_arrays():

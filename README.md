@@ -33,6 +33,16 @@ where A and B come from the production trim. The PNPs' unit current is set by a 
 
 Every MOS device is sized by the project's gm/ID tool (gmid/), from the target written beside it. The core's netlist is typed out by cells/core_gen.py and then sized by the same tool.
 
+Beside the circuit sit the parts that make it a product:
+
+| part | files | contents |
+|---|---|---|
+| model | model/, benches/model_bench.py | the core's VBE(T, I) and dVBE, the array's current per word, the integrator's charge error against temperature and supply, the chopped incremental loop and its code noise from .noise, all fitted to block simulations of the same part at the same corner |
+| production trim | trim/ | two reads at 25 and 60 C, the array word, A and B from production's table of the array (trim/steps_tt.csv, typed out by trim/characterize.py) |
+| agreement | benches/agreement.py | the core's DC ratio, a 128-cycle conversion and its mu_eff on transistors against a model fitted away from the corner's temperature |
+| counter bench | benches/control_tb.sv | self-checking RTL bench around a reference of the counter, with the reset test |
+| flow | flow/ | the counter through the kit's stock OpenROAD flow, timed at slow and fast Liberty with a 5% derate, and its power at 1 MHz |
+
 ## Results
 
 The figures below come from `make test` in the CI run of 2026-12-26 on a fresh clone of commit 9a988ba with an empty HOME: SIGNOFF PASS for the drawn core (signoff/core.toml, with its planted layout fault caught by LVS) and SIGNOFF OPEN for the macro (signoff/thermometer.toml, every failure listed in signoff/pending, the planted Miller-capacitor fault caught), in 1420 s on 8 cores. The core is the extracted layout in every bench that holds it, and the other cells are schematics. Ranges are over 8 fixed mismatch seeds, nominal figures stand alone. No figure comes from the model, which is not built yet.
@@ -74,10 +84,13 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file |
-| benches/ | ngspice testbenches (conversion, charge, core, ota, bias, settling, preset) and a short loop check |
+| benches/ | ngspice testbenches (conversion, charge, core, ota, bias, settling, preset), the model and agreement benches, the counter's RTL bench and a short loop check |
 | rtl/ | the counter in SystemVerilog |
 | layout/ | the core's layout script and its picture |
 | gmid/ | the gm/ID tool: sweeps, tables, sizing and design curves |
+| model/ | the Python model and its block simulations |
+| trim/ | the production trim procedure and production's table of the array |
+| flow/ | the counter's OpenROAD flow script, configuration, constraints and figure script |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests of the tool and of the benches' measurements, planted faults |
 | doc/ | datasheet, production trim, design review, design failures |

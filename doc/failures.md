@@ -86,6 +86,28 @@ Lengthening PH1 (the first settling attempt) does not help alone, because PH2 th
 
 **Phase margin dropped to 63.5 degrees at fast_hot.** The Miller capacitor had been cut from 140 to 120 fF for bandwidth at slow_cold. The nulling resistor was lengthened (about 143 kohm), which gives 76 degrees at fast_hot in the worst configuration.
 
+**Code noise misses 0.1 C rms (attempt 1).** The model bench read noise_rms_c of 0.188, 0.185 and 0.192 C at tt, slow_cold and fast_hot (nominal part) against the specification's 0.1 C. The largest term is the OTA's 1/f noise left after the single chop at N/2 (0.157 to 0.158 C), then the OTA's white noise (0.081 to 0.097 C), the emitters (0.049 to 0.052 C) and kT/C (0.012 to 0.017 C). Two changes were tried.
+
+The OTA's term had been taken from its own output in unity gain through the reset switch, integrated to 10 GHz. A packet's charge is fixed by SUM when PH2 ends, and in PH2 the loop has a feedback factor of about 8/21 and the plate and Cint as load. The model's OTA noise run now holds the part in PH2 of a one with RST open (the 13 plate units on SUM, Cint to OUT, the comparator on OUT) and reads the noise at SUM. A 1 Gohm resistor across Cint gives SUM its DC path, and it makes 3e-6 of the noise at SUM (the bench fails above 1%). We tried 1 Tohm first, but the leakage at SUM then held OUT at the rail. The 1/f weighting by the chop is kept. With the circuit unchanged the figures are (model bench, nominal part, 2026-12-26):
+
+| corner | noise_rms_c, C | OTA white, C | OTA 1/f, C |
+|---|---|---|---|
+| tt | 0.164 (was 0.188) | 0.030 (0.087) | 0.152 (0.158) |
+| slow_cold | 0.165 (0.185) | 0.029 (0.081) | 0.154 (0.158) |
+| fast_hot | 0.163 (0.192) | 0.033 (0.097) | 0.151 (0.157) |
+
+The 1/f term barely moves, because at low frequency SUM follows the OTA's input noise in both configurations. Below 1 kHz the NMOS mirror loads XM3 and XM4 (W 0.51 um, L 2 um) make 88% of the OTA's own noise at SUM at tt, and the input pair 12%. So we lengthened the mirror loads through the gm/ID tool. This cuts the 1/f noise but moves the mirror pole down toward the loop's crossing in the reset cycle (6 to 12 MHz), where the OTA is in unity gain through the reset switch. Every candidate lost the phase margin there (OTA bench at fast_hot, and the model's noise run at tt by hand with the code noise formula, 2026-12-26):
+
+| XM3 and XM4 | phase margin at fast_hot, deg | OTA 1/f at tt, relative |
+|---|---|---|
+| gm/ID 15, L 2 um, W 0.51 um (as is) | 67.4, seeds from 60.9 | 1 |
+| gm/ID 15, L 4 um, W 1.01 um | 60.0, seeds from 54.5 | 0.58 |
+| gm/ID 8, L 8 um, W 0.48 um | 54.0 | 0.45 |
+| gm/ID 10, L 8 um, W 0.75 um | 52.8, seeds from 47.5 | 0.43 |
+| gm/ID 12, L 8 um, W 1.14 um | 51.5 | 0.42 |
+
+With gm/ID 10 and L 8 um the model bench meets the row, at 0.090, 0.089 and 0.090 C at tt, slow_cold and fast_hot (OTA 1/f 0.066 to 0.067 C, white 0.027 to 0.030 C), and the preset bench still reads a one at all four seeds at tt. trimmed_error moves from 1.10 to 1.20 C at tt and from 1.13 to 1.30 C at fast_hot. The OTA bench misses ota_stability at every corner, with 55.9, 58.8 and 52.8 degrees nominal at tt, slow_cold and fast_hot, and 49.8, 51.8 and 47.5 degrees at the worst of 8 seeds. The mirror loads stay at gm/ID 15, L 2 um, so code_noise stays missed at about 0.165 C. XM6A and XM6B were not changed. A fix needs the mirror's 1/f noise cut without a slower mirror pole in the reset cycle, or the chop to remove more of the 1/f noise than one swap per conversion does. Neither has been tried.
+
 ## Integrator
 
 **The dVBE transfer was 3% short at fast_hot.** When a left-plate switch opened at the end of PH1D, its channel charge pulled both plates of the now floating capacitor down, the right plate went below VSS and lost charge through its junctions. The left-plate switches went from W = 4 um to 2 um (W/L is still 4), and MIM ballast was put on the right plates (1 Cu on the VBE branch, 2 Cu on the dVBE branch).
@@ -131,3 +153,13 @@ Lengthening PH1 (the first settling attempt) does not help alone, because PH2 th
 **Hand runs of a sample deck did not reproduce its figures.** A copied run folder, run by hand, drew other mismatch values, because signoff's .spiceinit sets ngbehavior=hsa. Hand runs now copy that file too.
 
 **A failed measure kept its old value.** The conversion bench presets every measure to a sentinel and stops with an error when the sentinel survives, so no figure is printed from a stale value.
+
+## Model and production trim
+
+**The two-point word followed the quantisation of the reads.** The first procedure chose the word whose predicted S = VBE + alpha dVBE had the nominal part's slope between 25 and 60 C, as a PTAT error of VBE would change that slope. The shaped array's steps are nearly constant in S, though (word 32 to word 0 moves S by about 22.7 mV at 25 C and 22.3 mV at 60 C, trim/steps_tt.csv), so the slope moves by only about 0.003 mV per word near word 32, while one count of an 8192-cycle read moves S by about 0.3 mV. One count at 25 C took the nominal part from word 11 to word 56. The procedure now nulls the part's error of S averaged over both insertions, which moves by about 0.72 mV per word, and one count now moves the word by at most one (tests/test_trim.py).
+
+**Narrow left-plate switches did not move the model's figure.** The first choice for the planted model fault was a left-plate switch drawn too narrow, so that the transfer would fall short in the cold. W = 0.42 um, with L = 0.5, 2 and 4 um, moved the charge error by only -0.04 to -0.35 C at slow_cold, nearly flat in temperature, which the two-point trim takes up (model bench, patched copies). The fault kept in tests/faults/ parks the dVBE branch at VSS instead of VEB, a copy of the VBE branch's parking line. Every zero then recharges 12 Cu from VSS in PH1D, and the model bench reads a trimmed error of 29.4 C at tt.
+
+**A model bench run took more than three minutes.** It runs at 27 parts in CI, and five charge transients of seven cycles took most of its time. The transients now run two cycles in each chop state instead of three, and the mismatch samples skip the .noise runs, since code_noise is judged on the nominal parts. The nominal part at slow_cold then took 163 s with other runs sharing the machine. Note that the charge error moves with the run's length, from -0.52 to -0.75 C at 0 C and slow_cold with three and with two cycles a state, so the model's charge term is only as good as the agreement bench shows it to be against a whole conversion.
+
+**No planted fault was found that moves mu_eff against the model by about 0.3 C.** The model takes the integrator's charge from its own transistor runs, so any imbalance inside the integrator, core or OTA is in the model too and cancels in the agreement. Only the parts that a conversion has and the charge runs do not (the comparator deciding BS, the RST and CHOP line drivers, the counter) can open a gap. A comparator tail four times longer (L 16 um) moved the conversion's mu_eff by 0.01 C at tt (agreement bench's conversion, hand run), and an RST driver with a weak pull-down (L 1.5 um, and W 0.42 um with L 8 um) delayed RST's fall by 1 and 3 ns and lost 0.0% and 0.9% of the first packet (preset bench extended by two cycles, tt). Neither is near 0.3 C, so this fault is not planted yet and stands in signoff/pending.
