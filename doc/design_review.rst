@@ -26,17 +26,20 @@ stands in the pending list (signoff/pending) until it is.
      - blocks function and trimmed error
      - BS steers both phases, so the idle capacitor never touches VEA. Cu is
        about 15 fF and the unit current 0.4 uA at word 32.
-     - Conversion bench at words 0, 32 and 63 at tt, outside CI, with mu_eff
-       against the core's DC ratio (datasheet). The other corners are
-       pending.
+     - Settling bench at every corner in CI (emitter_settling, still
+       missed and listed), and conversions at words 0 and 63 at slow_cold
+       and fast_hot outside CI (datasheet).
    * - R2
      - A 128-cycle code resolves about 5 C, so the function and agreement
        rows cannot see errors of a few tenths of a degree.
      - leaves the 2.0 C row on an unchecked model
      - The conversion bench prints the residue-corrected ratio mu_eff, which
        resolves about 0.01 C.
-     - Conversion bench prints mu_eff. The row that holds it to the model
-       waits for the model (pending).
+     - Agreement bench, row mu_eff_agreement (at most 0.3 C either way):
+       the conversion's mu_eff less a model fitted at least 15 C away from
+       the corner reads -0.005, -0.013 and +0.022 C at tt, slow_cold and
+       fast_hot (CI). The planted 0.3 C fault is not built
+       (mu-eff-fault, pending).
    * - R3
      - The supply allowance was spent twice (6 %/V on the unit current and
        0.5 %/V on the ratio give 0.85 C/V at fast_hot).
@@ -69,25 +72,28 @@ stands in the pending list (signoff/pending) until it is.
        reset is decided by offsets.
      - degrades code agreement
      - RST presets the latch, so the first decision is a one.
-     - Conversion bench prints the first BS after reset. The two seeds of
-       opposite OTA offset wait for the mismatch runs (pending).
+     - Preset bench, row preset_first_decision: a one at 4 seeds a corner,
+       among them OTA offsets of both signs (CI).
    * - R8
      - A 128-cycle trim read carries up to 2.5 C of quantisation.
      - blocks trimmed error
      - Trim reads are 8192-cycle conversions.
-     - Model bench (pending).
+     - Model bench: the procedure at 128 cycles reads 2.3 to 5.5 C, a
+       recorded miss, against 1.0 to 1.3 C at 8192 cycles (CI).
    * - R9
      - The sampled trimmed-error row ran at the typical corner only.
      - corner clause unverified
      - Locked rows split into trimmed_error and trimmed_error_mismatch.
-     - Model bench (pending).
+     - Model bench at every corner, nominal and 8 seeds (CI).
    * - R10
      - The dVBE capacitor's switched load on VEB shifts the ratio by 0.24%
        at slow_cold with 50 fF units.
      - blocks ratio agreement
      - Smaller units, the ratio read at the end of PH1D and PH2, and the
        switched load carried by the model's core.
-     - Conversion bench reads the ratio that way. Agreement bench (pending).
+     - Conversion bench reads the ratio that way. Agreement bench: the
+       core's DC ratio against the model's within 0.002% at every corner
+       (CI).
    * - R11
      - Minimum-size NMOS left-plate switches at VEB are below threshold at
        slow_cold.
@@ -95,7 +101,8 @@ stands in the pending list (signoff/pending) until it is.
      - NMOS switches of L 0.5 to 1 um and W/L of at least 4, sized at
        slow_cold.
      - A scratch sampling check through the switch at ss, 0 C and 1.62 V
-       (typical R and C) settled within 1 uV. A bench for it is pending.
+       (typical R and C) settled within 1 uV. The settling bench
+       (emitter_settling) now covers it at every corner.
    * - R12
      - The current table did not add up, and the logic and word 63 were
        left out.
@@ -107,7 +114,8 @@ stands in the pending list (signoff/pending) until it is.
      - With alpha = 10, VBE curvature leaves 0.38 C after trim.
      - degrades margin
      - alpha = 12.
-     - Model bench (pending).
+     - Model bench: the linear map alone leaves 0.02 to 0.11 C over every
+       corner and seed (curvature_error_c, CI).
    * - R14
      - The claim that no temperature-independent array meets both trim
        rows rests on a few percent.
@@ -119,7 +127,8 @@ stands in the pending list (signoff/pending) until it is.
      - a corner unrun
      - Crossings added: ff with high R and C at 70 C, ss with low R and C
        at 0 C.
-     - Outside-CI crossing runs (pending).
+     - Crossing runs outside CI (doc/crossings.md); the two misses there
+       are listed.
    * - R16
      - A 1 + 8 device layout at a 1:8 current ratio gives dVBE = 0.
      - blocks function if misread
@@ -134,10 +143,10 @@ stands in the pending list (signoff/pending) until it is.
      - The model takes the integrator's charge error from transistor
        simulations at several temperatures for each corner, and a row
        holds mu_eff to the model within a few tenths of a degree.
-     - Conversion at all three corners in CI (schematic, one temperature
-       each): mu_eff less the emitters' ratio is -0.00073 at tt, -0.00074
-       at slow_cold and -0.00062 at fast_hot, no sign of a short transfer.
-       The row and the model's input are pending (mu-eff-row).
+     - Model bench: charge runs at 0, 35 and 70 C for every part. The
+       nominal parts' charge error moves by at most 0.12 C over
+       temperature, no sign of a short transfer. Agreement bench: mu_eff
+       within 0.03 C of a model fitted away from the corner (CI).
    * - S2
      - A part trimmed at 1.8 V and read at 1.62 V keeps its word, A and B,
        and the integrator's supply dependence (gate coupling into SUM) can
@@ -146,16 +155,18 @@ stands in the pending list (signoff/pending) until it is.
      - The model trims at 1.8 V, freezes the word, A and B, and reads at
        1.62, 1.8 and 1.98 V, with the integrator's simulated supply
        dependence and a budget line.
-     - Conversion at 1.62, 1.8 and 1.98 V at tt and word 32 (schematic,
-       outside CI): the reading from mu_eff moves by 0.05 C. The model case
-       and the other corners are pending.
+     - Model bench: parts trimmed at 1.8 V and read at 1.62 and 1.98 V
+       read 0.98 to 1.29 C after trim over every corner and seed, within
+       0.1 C of the same parts read at 1.8 V (CI).
    * - S3
      - The trim budget took both insertion temperatures as exact. Errors of
        0.5 C in opposite directions extrapolate to 1.2 C at 0 C.
      - blocks trimmed error
      - Insertion accuracy of 0.4 C per insertion stated in the production
        procedure, with a budget line.
-     - Production trim document. The model's insertion error is pending.
+     - Model bench: 0.4 C at each insertion, opposite signs both ways
+       round, takes the error after trim from 0.12 to 0.43 C to 1.02 to
+       1.29 C over every corner and seed (CI).
 
 Second round
 ------------
@@ -216,10 +227,10 @@ that the README names; the others name their run.
        brings the core to 9.83 uA at word 63 at tt (core bench, schematic,
        attempt 3).
      - Project row macro_current_word63: the whole analog loop at word 63
-       at tt in the charge bench, with the counter's 1.2 uA estimate. A
-       128-cycle conversion at word 63 read 15.76 uA with the array of
-       attempt 2 (2026-12-25, outside CI), but takes too long for CI.
-       Switch-settling bench at word 0.
+       at tt in the charge bench, with the counter's 2.54 uA from the
+       flow's power report: 16.68 uA (CI). A 128-cycle conversion at word
+       63 read 15.76 uA with the array of attempt 2 (2026-12-25, outside
+       CI), but takes too long for CI. Switch-settling bench at word 0.
    * - R21
      - The gm/ID tool took fT from the intrinsic cgg, without overlap.
      - wrong design curve
@@ -272,7 +283,9 @@ that the README names; the others name their run.
      - The switched units keep a fixed size that the gm/ID tool does not
        change. The core bench prints the end words' shifts (trim_down and
        trim_up) at every corner and seed.
-     - Core bench. The model's use of production steps is pending.
+     - Core bench. The model bench trims ss and ff parts with production's
+       table of a typical part (trim/steps_tt.csv) and reads 1.09 to 1.29 C
+       after trim over the seeds (CI).
    * - C4
      - A charge bench with a 1:1 forced BS cannot see C1, walks OUT out
        of range, and misses the 2 Vos step of SUM at the chop.

@@ -45,16 +45,18 @@ def plot(found, column, title, out):
     for corner, curves in found.items():
         for name, curve in curves:
             nominal = "_sample_" not in name
-            axes.plot(curve["temperature_c"], curve[column], color=COLOURS[corner],
+            # the largest error of either sign, whose sign flips where the two insertion cases cross
+            magnitude = [abs(value) for value in curve[column]]
+            axes.plot(curve["temperature_c"], magnitude, color=COLOURS[corner],
                       linewidth=2.0 if nominal else 0.7, alpha=1.0 if nominal else 0.6,
                       label=corner if nominal else None)
-    for level in (-LIMIT, LIMIT):
-        axes.axhline(level, color="black", linestyle="--", linewidth=0.8)
+    axes.axhline(LIMIT, color="black", linestyle="--", linewidth=0.8)
+    axes.set_ylim(0, LIMIT * 1.1)
     axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("reading error (C)")
+    axes.set_ylabel("largest reading error, magnitude (C)")
     axes.set_title(title)
     axes.grid(True, linewidth=0.3)
-    axes.legend(loc="lower right")
+    axes.legend(loc="upper right")
     figure.tight_layout()
     figure.savefig(out, dpi=100)
     plt.close(figure)

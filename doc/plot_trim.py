@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Reading shift and step of every trim word at the sign-off corners, from the core bench (schematic, DC)."""
+"""Reading shift and step of every trim word at the sign-off corners, from the core bench (extracted core, DC)."""
 
 import argparse
 import math
@@ -133,7 +133,7 @@ def plot(results, limits, out):
     axis.axvline(NOMINAL, color="grey", ls=":", lw=0.6)
     axis.set_xlabel("trim word", fontsize=9)
     axis.set_ylabel("reading shift against word 32 (C)", fontsize=9)
-    axis.set_title(f"Reading shift by trim word, {names}, schematic at DC", fontsize=9)
+    axis.set_title(f"Reading shift by trim word, {names}, extracted core at DC", fontsize=9)
     finish(figure, axis, out / "trim_shift.png")
 
     figure, axis = plt.subplots(figsize=(6, 4.5), dpi=100)
@@ -144,7 +144,7 @@ def plot(results, limits, out):
     axis.set_ylim(bottom=0)
     axis.set_xlabel("trim word (step from the word below)", fontsize=9)
     axis.set_ylabel("reading step (C)", fontsize=9)
-    axis.set_title(f"Step between adjacent words, {names}, schematic at DC", fontsize=9)
+    axis.set_title(f"Step between adjacent words, {names}, extracted core at DC", fontsize=9)
     finish(figure, axis, out / "trim_step.png")
 
 

@@ -45,37 +45,62 @@ Beside the circuit sit the parts that make it a product:
 
 ## Results
 
-The figures below come from `make test` in the CI run of 2026-12-26 on a fresh clone of commit 9a988ba with an empty HOME: SIGNOFF PASS for the drawn core (signoff/core.toml, with its planted layout fault caught by LVS) and SIGNOFF OPEN for the macro (signoff/thermometer.toml, every failure listed in signoff/pending, the planted Miller-capacitor fault caught), in 1420 s on 8 cores. The core is the extracted layout in every bench that holds it, and the other cells are schematics. Ranges are over 8 fixed mismatch seeds, nominal figures stand alone. No figure comes from the model, which is not built yet.
+The figures below come from `make test` in the CI run of 2026-12-26 on a fresh clone of commit f252466 with an empty HOME, which exited 0 in 2628 s on 8 cores: SIGNOFF PASS for the drawn core (signoff/core.toml, its planted layout fault caught by LVS) and SIGNOFF OPEN for the macro (signoff/thermometer.toml, 28 of 33 rows met, every failure listed in signoff/pending, and the three planted faults in the OTA, the integrator and the counter caught). The table is typed out by doc/results.py from that run's values and report. Nominal figures stand alone and ranges are over the fixed mismatch seeds. The core is the extracted layout in every bench that holds it, and the other cells are schematics. The model rows (trimmed_error, single_point_error, code_noise) come from the model fitted to those simulations, the agreement rows compare it with the transistors, and the logic and flow rows come from Icarus and OpenROAD. signoff labels every row of a configuration of kind models "schematic" in its own table, the extracted core's rows too.
 
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| function: code less 128 mu, counts | -2 to 2 | -0.043 | -0.330 | -0.168 | met |
-| supply_current: average over 128 cycles, uA | at most 20 | 8.56 | | | met |
-| macro_current_word63: analog loop at word 63 with the counter's estimate, uA | at most 20 | 15.34 | | | met |
-| ota_stability: worst phase margin, both chop states, deg | at least 60 | 70.0, 62.4 to 71.0 | 72.6, 61.4 to 72.4 | 67.3, 60.9 to 69.8 | met |
-| bias_startup, us | at most 20 | 4.03, 3.90 to 4.42 | 4.50, 4.35 to 4.84 | 3.51, 3.39 to 3.81 | met |
-| trim_down: reading shift, word 32 to 0, C | at least 5 | 5.70, 5.67 to 5.81 | 5.55, 5.49 to 5.63 | 6.28, 6.25 to 6.42 | met |
-| trim_up: reading shift, word 32 to 63, C | at least 5 | 5.49, 5.44 to 5.72 | 5.28, 5.20 to 5.53 | 6.10, 6.04 to 6.32 | met |
-| trim_step: largest step between adjacent words, C | at most 0.25 | 0.200, 0.213 to 0.252 | 0.202, 0.214 to 0.247 | 0.214, 0.236 to 0.276 | 1 and 3 seeds missed at tt and fast_hot |
-| supply_sensitivity: core ratio against supply, C/V | at most 0.5 | 0.052 | 0.106 | 0.061 | met |
-| charge_error: chopped mean against the core's DC ratio, C | -1 to 1 | -1.92 to 0.41 | -2.07 to -0.06 | -1.79 to 0.67 | missed |
-| chop_residue: spread of the chopped mean, counts at 8192 cycles | at most 0.2 | 9.63 | 8.62 | 10.10 | missed |
-| emitter_settling: emitter error at word 0, uV | at most 10 | 19.5 | 36.6 | 6.2 | missed at tt and slow_cold |
-| preset_first_decision: first decision after reset | 1 | 1 (4 seeds) | 1 (4 seeds) | 1 (4 seeds) | met |
-| trimmed_error, trimmed_error_mismatch, code_noise | model rows | | | | not built (model) |
-| ratio_agreement, code_agreement | agreement rows | | | | not built (agreement bench) |
-| logic_bench, logic_reset, flow_* | logic rows | | | | not built (RTL bench, flow) |
+| row | limit | unit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| trimmed_error | at most 2 | C | 1.15 | 1.122 | 1.125 | met |
+| trimmed_error_mismatch | at most 2 | C | 1.016 to 1.157 (8 seeds) | 1.091 to 1.263 (8 seeds) | 1.118 to 1.289 (8 seeds) | met |
+| trimmed_error_stretch | at most 1 (stretch) | C | 1.15 | 1.122 | 1.125 | printed (stretch) |
+| single_point_error | at most 3 (stretch) | C | 0.7621 | 0.5949 | 0.7116 | printed (stretch) |
+| code_noise | at most 0.1 | C rms | 0.1643 | 0.1653 | 0.1631 | open (signoff/pending) |
+| trim_down | at least 5 | C | 5.704 | 5.547 | 6.283 | met |
+| trim_up | at least 5 | C | 5.49 | 5.283 | 6.101 | met |
+| trim_step | at most 0.25 | C | 0.1999 | 0.2021 | 0.2141 | met |
+| supply_sensitivity | at most 0.5 | C/V | 0.05198 | 0.1056 | 0.0609 | met |
+| supply_current | at most 20 | uA | 8.562 |  |  | met |
+| function_typical | -2 to 2 | counts | -0.04336 |  |  | met |
+| function | -2 to 2 | counts | -0.04336 | -0.3297 | -0.1678 | met |
+| ota_stability | at least 60 | deg | 69.97 | 72.59 | 67.25 | met |
+| bias_startup | at most 20 | us | 4.032 | 4.498 | 3.505 | met |
+| ratio_agreement | -0.2 to 0.2 | % | -0.0008027 | 0.001759 | -0.001306 | met |
+| code_agreement | -1 to 1 | counts | 0 | 0 | 0 | met |
+| logic_bench | at most 0 | checks | 0 |  |  | met |
+| logic_reset | at most 0 | outputs | 0 |  |  | met |
+| flow_route | at most 0 | violations | 0 |  |  | met |
+| flow_setup_slow | at least 0 | ns | 297.2 |  |  | met |
+| flow_hold_slow | at least 0 | ns | 1.332 |  |  | met |
+| flow_setup_fast | at least 0 | ns | 298.9 |  |  | met |
+| flow_hold_fast | at least 0 | ns | 0.271 |  |  | met |
+| trim_step_mismatch | at most 0.25 | C | 0.2128 to 0.2517 (8 seeds) | 0.2137 to 0.2465 (8 seeds) | 0.2363 to 0.2755 (8 seeds) | open (signoff/pending) |
+| trim_down_mismatch | at least 5 | C | 5.667 to 5.814 (8 seeds) | 5.493 to 5.632 (8 seeds) | 6.254 to 6.418 (8 seeds) | met |
+| trim_up_mismatch | at least 5 | C | 5.438 to 5.718 (8 seeds) | 5.205 to 5.53 (8 seeds) | 6.036 to 6.317 (8 seeds) | met |
+| bias_startup_mismatch | at most 20 | us | 3.899 to 4.417 (8 seeds) | 4.348 to 4.843 (8 seeds) | 3.385 to 3.809 (8 seeds) | met |
+| ota_stability_mismatch | at least 60 | deg | 62.42 to 70.99 (8 seeds) | 61.42 to 72.39 (8 seeds) | 60.91 to 69.82 (8 seeds) | met |
+| charge_error | -1 to 1 | C | -1.916 to 0.4058 (8 seeds) | -2.074 to -0.06335 (8 seeds) | -1.795 to 0.6727 (8 seeds) | open (signoff/pending) |
+| chop_residue | at most 0.2 (sigma) | counts | sigma 9.561 | sigma 8.62 | sigma 10.1 | open (signoff/pending) |
+| emitter_settling | at most 10 | uV | 19.5 | 36.6 | 6.2 | open (signoff/pending) |
+| macro_current_word63 | at most 20 | uA | 16.68 |  |  | met |
+| macro_current_word0 | at most 20 | uA | 8.899 |  |  | met |
+| preset_first_decision | at least 1 |  | 1 to 1 (4 seeds) | 1 to 1 (4 seeds) | 1 to 1 (4 seeds) | met |
+| mu_eff_agreement | -0.3 to 0.3 | C | -0.004709 | -0.01322 | 0.02167 | met |
 
-The core's own configuration reads an area of 22037 um2 and passes DRC in KLayout and Magic and LVS in netgen. Its trim array (attempt 4) has 33 fixed and 126 switched devices, and the extracted core 298 devices, against 676 before, which brought CI under 30 minutes. doc/datasheet.md has the other figures of the same run and the conversions at the end words, doc/crossings.md the crossed corners, and doc/failures.md each recorded attempt.
+The core's own configuration (signoff/core.toml) holds the supply row on the extracted core alone, reads an area of 22037 um2, and passes DRC in KLayout and Magic and LVS in netgen:
+
+| row | limit | unit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| supply_sensitivity | at most 0.5 | C/V | 0.05198 | 0.1056 | 0.0609 | met |
+
+The CI run took 44 minutes against the 30 that CI aims at. signoff starts the runs in the order of the rows, so the model bench's 27 runs (about 215 s each on a full machine) went first and the six 128-cycle conversions (about 1300 s each) started 12 minutes in, and the three planted faults then took 274 s. doc/datasheet.md has the other figures of the same run, doc/crossings.md the crossed corners, and doc/failures.md each recorded attempt.
 
 ## Two commands
 
-On a fresh machine of the project's kind (Debian with ngspice 45, Icarus Verilog 13, the sky130A kit under PDK_ROOT and the signoff command):
+On a fresh machine of the project's kind (Debian with ngspice 45, Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under FLOW_HOME, the sky130A kit under PDK_ROOT and the signoff command):
 
     make conversion     # a 128-cycle conversion at tt: prints CODE and the reading
     make test           # unit tests, the size check and signoff run on every configuration
 
-Both install what they need first (scripts/setup: Debian and PyPI packages) and build the gm/ID tables and the counter from source. A conversion took about 22 minutes in the CI run above, with every core busy at first.
+Both install what they need first (scripts/setup: Debian and PyPI packages, and a check for ngspice, Icarus, OpenROAD, Yosys, signoff, the kit and the OpenROAD flow scripts) and build the gm/ID tables, the layout and the counter from source. A conversion took about 21 minutes in the CI run above on a full machine.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in the list of open items, signoff/pending, which CI prints after every run.
 

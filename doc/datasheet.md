@@ -6,7 +6,7 @@ The macro measures temperature with two substrate PNPs at a 1:8 current ratio an
 
 The converter balances charge from VBE against alpha dVBE, with alpha = 12 set by a capacitor ratio, so mu = alpha dVBE / (VBE + alpha dVBE). At tt and the nominal trim word, mu moves from 0.457 at 0 C to 0.567 at 70 C, about 0.0016 a degree. One count of a 128-cycle conversion is therefore about 5 C and one count of the 8192-cycle product setting about 0.08 C.
 
-Every figure below names the run that made it and says where it comes from. "Schematic" means the transistor netlists of cells/ with estimated wire loads. "Extracted" means the drawn core (layout/core.py) extracted by Magic with its capacitances, in place of cells/core.spice, and the other cells as schematics. The model is not built yet.
+Every figure below names the run that made it and says where it comes from. "Schematic" means the transistor netlists of cells/ with estimated wire loads. "Extracted" means the drawn core (layout/core.py) extracted by Magic with its capacitances, in place of cells/core.spice, and the other cells as schematics. "Model" means the Python model of model/, fitted to simulations of the same part at the same corner.
 
 ## Pins
 
@@ -53,22 +53,87 @@ RST must fall within about 5 ns of the rising CLK edge that ends the reset cycle
 
 The trim word sets the unit current of the PNPs. A lower current lowers VBE and raises the reading. Each TRIM bit moves 2^(k+1) switched devices from the array mirror's diode side to its output side, beside 14 fixed devices on the diode side and 19 on the output side. The switched devices (W 0.75 um, L 4 um) are narrower and longer than the fixed devices (W 2.34 um, L 0.95 um), and their current falls against a fixed device's as temperature rises. That shapes the steps with temperature: the reading shift per unit of ln I is larger when hot, and smaller steps there keep trim_step within 0.25 C at fast_hot while the range still covers 5 C at slow_cold. Both sizes are held exactly, because the narrow-width effect sets the shaping. A fixed device carries about 14 times the current of the W 0.82 um, L 8 um unit that the array was first built from. No single device follows that unit from 0 to 70 C at every corner, so the switched device was resized with it. It keeps the old switched device's gate area, and the ratio of the two stays within 2.5% of the old pair's from 0 to 70 C at all three corners. The array's and the unit sources' cascodes are short (L 0.5 um), so the array and the unit sources stay saturated at word 63 when IREF is 20% low. The production procedure and its error budget are in doc/production_trim.md.
 
-The curves below are from the first, complementary array and are kept for comparison. The shaped array's figures are in the tables under Characteristics.
+The curves below are drawn by `make plots` (doc/plot_trim.py) from the core bench on the extracted core at the three corners, run outside CI on the circuit of commit f252466. The nominal part's figures are in the table under Characteristics.
 
 ![Reading shift against trim word](img/trim_shift.png)
 
 ![Step between adjacent words](img/trim_step.png)
 
+## Accuracy after the production trim
+
+The accuracy rows are figures of the model (model/, run by benches/model_bench.py). At every corner and mismatch seed the model bench simulates the part's own blocks on transistors (the extracted core at DC at 0, 35 and 70 C and at 1.62 and 1.98 V, the integrator's delivered charge in both chop states at the same three temperatures and at both ends of the supply range at 35 C, and, for the nominal parts, .noise of the core and the OTA), fits the part's model to them, and then trims the part as production does (doc/production_trim.md). It reads two 8192-cycle codes at 25 and 60 C at word 32, chooses the word and A and B with production's table of a typical part, simulates the part again at the chosen word, and reads it from 0 to 70 C in 1 C steps, quantisation included. The die temperature at the two insertions is taken 0.4 C off in opposite directions, both ways round, and the part trimmed at 1.8 V is read at 1.62, 1.8 and 1.98 V with the same word, A and B. The error below is the largest of all those reads, and the plots show its magnitude at each temperature for every part.
+
+Figures from the model bench in the CI run of 2026-12-26 on commit f252466 (model fitted to simulations with the extracted core and the other cells as schematics). Ranges are over the 8 fixed mismatch seeds.
+
+| figure (model) | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|
+| error after the two-point trim, nominal part | 1.15 | 1.12 | 1.13 | 2.0 C |
+| the same over 8 seeds | 1.02 to 1.16 | 1.09 to 1.26 | 1.12 to 1.29 | 2.0 C |
+| the same with exact insertion temperatures | 0.20 (0.12 to 0.21) | 0.18 (0.17 to 0.31) | 0.18 (0.17 to 0.43) | |
+| read at 1.62 V, 8 seeds | 0.99 to 1.16 | 0.98 to 1.14 | 0.99 to 1.14 | |
+| read at 1.98 V, 8 seeds | 0.99 to 1.16 | 1.05 to 1.26 | 1.04 to 1.29 | |
+| curvature of the linear map alone (no quantisation or insertion error) | 0.06 (0.03 to 0.07) | 0.04 (0.02 to 0.09) | 0.11 (0.02 to 0.11) | |
+| error after a single-point trim at 25 C, nominal A and B | 0.76 (0.61 to 1.29) | 0.59 (0.64 to 1.36) | 0.71 (0.66 to 1.36) | 3.0 C (stretch) |
+| two-point trim from 128-cycle reads, a recorded miss | 4.36 (2.29 to 5.02) | 4.82 (2.48 to 4.20) | 3.63 (2.27 to 5.49) | |
+| word chosen (nominal part, and over the seeds) | 29 (19 to 43) | 23 (11 to 37) | 34 (26 to 48) | |
+
+![Error after the two-point trim](img/trimmed_error.png)
+
+![Error after a single-point trim](img/single_point_error.png)
+
+The two insertion errors of 0.4 C dominate. With exact insertion temperatures the trimmed error stays within 0.43 C at every corner and seed, and the insertion errors add about 0.9 C at 0 C, as the production trim document's budget expects. The stretch row of 1.0 C is therefore missed by the insertion accuracy alone. Reads at the ends of the supply range move the error by up to 0.1 C. A trim from 128-cycle reads misses the row by far, because one count of a 128-cycle read is about 5 C, so production trims from 8192-cycle reads only. No part of the 27 was clamped or refused by the procedure.
+
+## Code noise
+
+The code noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench runs .noise of the core (VEA, and VEB - VEA) with the bias, and of the OTA's own devices at SUM in the integrating phase. It weights each spectrum by the loop: the emitters' noise is sampled once per packet, the OTA's noise enters every packet through the 13 units on the right plate with the sign of CHOP, so its 1/f part is cancelled only below about 1/(N T), and kT/C of the right plate is added per packet. The sum is converted to degrees with the nominal gain A.
+
+| rms of an 8192-cycle reading (model, from .noise) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| emitters, with the bias's noise | 0.052 | 0.052 | 0.049 |
+| kT/C of the right plate | 0.014 | 0.012 | 0.017 |
+| OTA, white | 0.030 | 0.029 | 0.033 |
+| OTA, 1/f after the chop at N/2 | 0.152 | 0.154 | 0.151 |
+| total, against the 0.1 C limit | 0.164 | 0.165 | 0.163 |
+
+The code noise misses the specification's 0.1 C. The OTA's 1/f noise dominates, and 88% of it comes from the NMOS mirror loads. A larger mirror (gm/ID 10, L 8 um) met the row at 0.090 C but lowered the phase margin of the reset-cycle configuration to 47.5 to 61.6 deg over the seeds, so it was not kept (doc/failures.md). The bias's poly resistors make thermal noise in .noise (a lone res_high_po reads 4kTR), and they give 0.55% of the noise on VEA.
+
+## Transistors against the model
+
+The agreement bench (benches/agreement.py) checks the model against the transistors at each corner. It fits a model to block simulations of the part at three temperatures at least 15 C away from the corner's own (0, 50 and 70 C for tt at 27 C, 15, 45 and 70 C for slow_cold at 0 C, 0, 30 and 55 C for fast_hot at 70 C) and asks it for the core's DC ratio, the residue-corrected mu_eff and the 128-cycle code at the corner. The transistors give the same three from the core's DC operating point and from the conversion bench's own 128-cycle conversion. Figures from the CI run of 2026-12-26 on commit f252466 (extracted core, other cells schematic).
+
+| figure | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|
+| core ratio, transistors less model, relative | -0.0008% | +0.0018% | -0.0013% | 0.2% |
+| 128-cycle code, transistors / model | 65 / 65 | 59 / 59 | 74 / 74 | 1 count apart |
+| mu_eff, transistors less model, through the nominal gain | -0.005 C | -0.013 C | +0.022 C | 0.3 C (project row) |
+
+The model therefore carries the conversion's own charge error to within a few hundredths of a degree at temperatures it was not fitted at, which is what the accuracy figures above rely on.
+
+## Counter
+
+The counter (rtl/control.sv) has a self-checking testbench (benches/control_tb.sv) that runs in Icarus around a reference of its behaviour. It covers every length, the reset cycle with the preset first decision, CHOP at N/2 and back to 0 in the reset cycle, back-to-back conversions, DONE, asynchronous resets at several points of a conversion and seeded random BS, and counts every unknown output after reset. In the CI run it made 570,730 checks over 88 conversions with no failure and no unknown output. A planted fault (tests/faults/chop_one_packet_late.patch) turns CHOP one packet late, and the bench must fail on it.
+
+flow/run.sh takes the counter through the kit's stock OpenROAD flow on sky130_fd_sc_hd (204 cells, 45 of them flip-flops) and times the routed database one Liberty corner at a time with a 5% derate. The kit has no Liberty at the specification's corners, so the nearest ones outside them are used (ss at 1.60 V and -40 C, ff at 1.95 V and -40 C).
+
+| figure (CI run, commit f252466) | value |
+|---|---|
+| detailed-route violations | 0 |
+| setup / hold slack, ss_n40C_1v60 | 297.2 / 1.33 ns |
+| setup / hold slack, ff_n40C_1v95 | 298.9 / 0.27 ns |
+| supply current at 1 MHz, tt_025C_1v80, BS at 0.5 transitions a cycle | 2.54 uA |
+
+The current is OpenSTA's estimate from the stated input activity, not a simulation. It replaces the 1.2 uA estimate in every supply-current figure below (benches/counter_current.inc).
+
 ## Characteristics
 
-Figures from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-26 on a fresh clone of commit 9a988ba. The core is the extracted layout (trim array of attempt 4) and the other cells are schematics; nothing here comes from the model. The corners are tt at 27 C and 1.8 V, slow_cold (ss, high R and C) at 0 C and 1.62 V, and fast_hot (ff, low R and C) at 70 C and 1.98 V. Ranges are over the 8 fixed mismatch seeds.
+Figures from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-26 on a fresh clone of commit f252466. The core is the extracted layout (trim array of attempt 4) and the other cells are schematics, and nothing in this table comes from the model. The corners are tt at 27 C and 1.8 V, slow_cold (ss, high R and C) at 0 C and 1.62 V, and fast_hot (ff, low R and C) at 70 C and 1.98 V. Ranges are over the 8 fixed mismatch seeds.
 
 | figure | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
 | CODE of a 128-cycle conversion | 65 | 59 | 74 | ones |
 | code less 128 mu (function, limit 2) | -0.043 | -0.330 | -0.168 | counts |
 | mu from VEA and VEB in the same run | 0.50815 | 0.46351 | 0.57944 | |
-| mu_eff, residue-corrected | 0.50733 | 0.46212 | 0.57892 | |
+| mu_eff, residue-corrected | 0.50733 | 0.46212 | 0.57893 | |
 | VBE (VEA), dVBE in the conversion | 632.17, 54.43 | 688.08, 49.54 | 542.20, 62.25 | mV |
 | supply current of the analog macro, word 32 | 8.56 | 7.48 | 10.54 | uA |
 | trim_down, word 32 to 0 | 5.70 (5.67 to 5.81) | 5.55 (5.49 to 5.63) | 6.28 (6.25 to 6.42) | C |
@@ -79,8 +144,8 @@ Figures from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-26 
 | core current at words 0, 32, 63 | 1.97, 4.16, 9.77 | 1.57, 3.62, 9.61 | 2.65, 5.11, 10.70 | uA |
 | OTA worst phase margin, both chop states | 70.0 (62.4 to 71.0) | 72.6 (61.4 to 72.4) | 67.3 (60.9 to 69.8) | deg |
 | bias start-up | 4.03 (3.90 to 4.42) | 4.50 (4.35 to 4.84) | 3.51 (3.39 to 3.81) | us |
-| charge error of the chopped mean against the core's DC ratio (limit 1) | -1.92 to +0.41 | -2.07 to -0.06 | -1.79 to +0.67 | C |
-| spread of the chopped mean (limit 0.2) | 9.63 | 8.62 | 10.10 | counts at 8192 cycles |
+| charge error of the chopped mean against the core's DC ratio (limit 1) | -1.92 to +0.41 | -2.07 to -0.06 | -1.80 to +0.67 | C |
+| spread of the chopped mean (limit 0.2) | 9.56 | 8.62 | 10.10 | counts at 8192 cycles |
 | emitter settling at word 0 (limit 10) | 19.5 | 36.6 | 6.2 | uV |
 | first decision after reset, seeds 1 to 4 | 1 | 1 | 1 | |
 
@@ -101,7 +166,15 @@ The function row holds at both end words at both corners. The charge error of th
 
 ## Supply current
 
-The analog loop (bias, core, phases, integrator, OTA and comparator) draws 14.14 uA at word 63 and tt in the charge bench of the same CI run, 15.34 uA with the counter's estimated 1.2 uA. The conversions at the end words above read 13.46 uA at slow_cold and 16.14 uA at fast_hot at word 63, without the counter. The counter's own current is not simulated until it has been through the flow.
+The supply current of the macro is the analog loop's (bias, core, phases, integrator, OTA and comparator), simulated on transistors, plus the counter's 2.54 uA from the flow's power report. Figures from the CI run of 2026-12-26 on commit f252466, at tt and 1.8 V.
+
+| trim word | analog loop | with the counter | bench |
+|---|---|---|---|
+| 0 | 6.36 uA | 8.90 uA | charge bench, average over its cycles |
+| 32 | 8.56 uA | 11.10 uA | conversion bench, average over 128 cycles |
+| 63 | 14.14 uA | 16.68 uA | charge bench, average over its cycles |
+
+The conversion at word 32 reads 7.48 uA at slow_cold and 10.54 uA at fast_hot for the analog loop. The specification's 20 uA holds at every word at tt.
 
 ## Layout
 
@@ -121,6 +194,6 @@ Every MOS device carries a sizing target beside it (gm/ID with a drain current o
 
 ![Vov against gm/ID](img/gmid_vov.png)
 
-## Not yet shown
+## Open items
 
-The model, the trimmed error, the code noise, the agreement of transistors and model, and the counter's own bench and flow are not built yet. signoff/pending lists each open item.
+The code noise misses its row, and so do the project's rows on the trim step over mismatch, the charge error and its spread over the seeds, and the emitter settling. signoff/pending gives each with its best figure, and doc/failures.md each attempt.
