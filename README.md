@@ -91,7 +91,7 @@ The core's own configuration (signoff/core.toml) holds the supply row on the ext
 |---|---|---|---|---|---|---|
 | supply_sensitivity | at most 0.5 | C/V | 0.05198 | 0.1056 | 0.0609 | met |
 
-The CI run took 44 minutes against the 30 that CI aims at. signoff starts the runs in the order of the rows, so the model bench's 27 runs (about 215 s each on a full machine) went first and the six 128-cycle conversions (about 1300 s each) started 12 minutes in, and the three planted faults then took 274 s. doc/datasheet.md has the other figures of the same run, doc/crossings.md the crossed corners, and doc/failures.md each recorded attempt.
+The CI run took 44 minutes against the 30 that CI aims at. In that run signoff started the model bench's 27 runs first (about 215 s each on a full machine), as the model's rows come first in the specification, and the six 128-cycle conversions (about 1300 s each) 12 minutes in, and the three planted faults then took 274 s. doc/datasheet.md has the other figures of the same run, doc/crossings.md the crossed corners, and doc/failures.md each recorded attempt.
 
 ## Two commands
 
