@@ -160,6 +160,6 @@ With gm/ID 10 and L 8 um the model bench meets the row, at 0.090, 0.089 and 0.09
 
 **Narrow left-plate switches did not move the model's figure.** The first choice for the planted model fault was a left-plate switch drawn too narrow, so that the transfer would fall short in the cold. W = 0.42 um, with L = 0.5, 2 and 4 um, moved the charge error by only -0.04 to -0.35 C at slow_cold, nearly flat in temperature, which the two-point trim takes up (model bench, patched copies). The fault kept in tests/faults/ parks the dVBE branch at VSS instead of VEB, a copy of the VBE branch's parking line. Every zero then recharges 12 Cu from VSS in PH1D, and the model bench reads a trimmed error of 29.4 C at tt.
 
-**A model bench run took more than three minutes.** It runs at 27 parts in CI, and five charge transients of seven cycles took most of its time. The transients now run two cycles in each chop state instead of three, and the mismatch samples skip the .noise runs, since code_noise is judged on the nominal parts. The nominal part at slow_cold then took 163 s with other runs sharing the machine. Note that the charge error moves with the run's length, from -0.52 to -0.75 C at 0 C and slow_cold with three and with two cycles a state, so the model's charge term is only as good as the agreement bench shows it to be against a whole conversion.
+**A model bench run took more than three minutes.** It runs at 27 parts in CI, and five charge transients of seven cycles took most of its time. The transients now hold each chop state for two cycles instead of three, and the mismatch samples skip the .noise runs, since code_noise is judged on the nominal parts. Note that the first cycle of each state is not read, so each chop state's ratio now comes from one packet, and with the fixed stream (1, 1, 0, 1, 0) both read packets are of the same branch. The other branch's charge error is then not measured at all. The agreement bench's conversions still matched the model within 0.03 C at the nominal parts of the three corners, but three cycles a state, which read one packet of each branch, is the sounder run and costs about a third more time. The nominal part at slow_cold then took 163 s with other runs sharing the machine. Note that the charge error moves with the run's length, from -0.52 to -0.75 C at 0 C and slow_cold with three and with two cycles a state, so the model's charge term is only as good as the agreement bench shows it to be against a whole conversion.
 
 **No planted fault was found that moves mu_eff against the model by about 0.3 C.** The model takes the integrator's charge from its own transistor runs, so any imbalance inside the integrator, core or OTA is in the model too and cancels in the agreement. Only the parts that a conversion has and the charge runs do not (the comparator deciding BS, the RST and CHOP line drivers, the counter) can open a gap. A comparator tail four times longer (L 16 um) moved the conversion's mu_eff by 0.01 C at tt (agreement bench's conversion, hand run), and an RST driver with a weak pull-down (L 1.5 um, and W 0.42 um with L 8 um) delayed RST's fall by 1 and 3 ns and lost 0.0% and 0.9% of the first packet (preset bench extended by two cycles, tt). Neither is near 0.3 C, so this fault is not planted yet and stands in signoff/pending.
