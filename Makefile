@@ -55,14 +55,18 @@ logic:
 flow:
 	flow/run.sh
 
-# time-step hints for the conversion bench
-steps: $(BUILD)/benches/decision_steps.inc $(BUILD)/benches/charge_stream.inc
+# time-step hints, charge stream and nominal line for the benches
+steps: $(BUILD)/benches/decision_steps.inc $(BUILD)/benches/charge_stream.inc $(BUILD)/benches/nominal_line.inc
 
 $(BUILD)/benches/decision_steps.inc: benches/decision_steps.py
 	mkdir -p $(dir $@)
 	$(PYTHON) $< --out $@
 
 $(BUILD)/benches/charge_stream.inc: benches/charge_stream.py
+	mkdir -p $(dir $@)
+	$(PYTHON) $< --out $@
+
+$(BUILD)/benches/nominal_line.inc: benches/nominal_line.py trim/procedure.py trim/steps_tt.csv
 	mkdir -p $(dir $@)
 	$(PYTHON) $< --out $@
 

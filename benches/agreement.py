@@ -13,23 +13,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.core import ratio  # noqa: E402
-from model.part import build_part  # noqa: E402
-from model.simulate import Point, SimulationError, simulate_blocks  # noqa: E402
+from model.part import NOMINAL_VDD, build_part  # noqa: E402
+from model.simulate import Point, SimulationError, run_ngspice, simulate_blocks  # noqa: E402
 from trim.procedure import load_steps, nominal_line  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 CYCLES = 128
 WORD = 32
 SPAN = np.arange(0.0, 71.0, 5.0)
-
-# start-up file of the kit's decks: HSPICE compatibility for the sky130 models
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
 
 class BenchError(RuntimeError):
     pass
@@ -42,17 +33,6 @@ def read_figures(text):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
-
-
-def run_deck(deck, log, timeout):
-    deck.parent.joinpath(".spiceinit").write_text(SPICEINIT)
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout)
-    text = Path(log).read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exited {result.returncode}, see {log}")
-    return read_figures(text)
 
 
 def conversion_deck(header, netlist):
@@ -72,7 +52,7 @@ def conversion_deck(header, netlist):
 def transistor_conversion(header, netlist, folder):
     deck = folder / "conversion.sp"
     deck.write_text(conversion_deck(header, netlist))
-    figures = run_deck(deck, folder / "conversion.log", timeout=5400)
+    figures = read_figures(run_ngspice(deck, timeout=5400))
     for name in ("code", "mu", "mu_eff", "vbe_mv", "dvbe_mv"):
         if name not in figures:
             raise BenchError(f"conversion: no {name} printed")
@@ -106,10 +86,11 @@ def main():
         return 2
 
     try:
-        # the model from simulations away from the corner's temperature
+        # the model from simulations away from the corner's temperature, at its supply alone
         temperatures = fit_temperatures(corner_c)
+        supplies = () if vdd == NOMINAL_VDD else (vdd,)
         part = build_part(folder / "model", header, netlist, dc_temperatures=temperatures,
-                          charge_temperatures=temperatures)
+                          charge_temperatures=temperatures, supplies=supplies)
         model_ratio = float(part.ratio(corner_c, WORD, vdd))
         model_mu_eff = float(part.mu_eff(corner_c, WORD, vdd))
         model_code = part.code(corner_c, CYCLES, WORD, vdd)

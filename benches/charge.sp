@@ -4,8 +4,8 @@
 .param cint_cu=8
 .param alpha=12
 
-* Nominal gain of T = A mu + B, from the core's DC ratio at tt and word 32
-.param a_nominal=635.5
+* nominal line of production's table
+.include $ROOT/build/benches/nominal_line.inc
 
 .include $ROOT/benches/counter_current.inc
 

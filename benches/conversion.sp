@@ -8,10 +8,8 @@
 .param alpha=12
 .param ncycles=128
 
-* Nominal gain and offset of T = A mu + B: the core's DC ratio at tt and word 32,
-* fitted through 0 and 70 C. A trimmed part uses its own A and B.
-.param a_nominal=635.5
-.param b_nominal=-290.3
+* nominal line of production's table; a trimmed part uses its own A and B
+.include $ROOT/build/benches/nominal_line.inc
 
 .include $ROOT/benches/counter_current.inc
 
@@ -68,15 +66,24 @@ Vpar_counter par_counter 0 {counter_current_estimate_ua}
 .save v(xdut.xintegrator.rp)
 .save v(par_release) v(par_cint) v(par_alpha) v(par_n) v(par_a) v(par_b) v(par_counter)
 
-* Steps of 0.25 ns through each comparator decision and up to 5 ns elsewhere. The
-* breakpoints assume the clock above (falling edges at 1 us plus whole periods).
+* Steps of 0.1 to 0.4 ns through each comparator decision, from the corners of
+* decision_steps.inc, and up to 20 ns where nothing moves. The corners assume the
+* clock above (falling edges at 1 us plus whole periods). Against 60 ns of corners
+* and 5 ns steps, this took 14% fewer Newton iterations and read the same code, with
+* mu_eff lower by 0.0015 C at tt, 0.007 C at slow_cold and 0.032 C at fast_hot (runs
+* by hand).
 * KLU runs the conversion 1.3 times faster than the default solver and read the same
 * code and mu_eff within 2e-6 at tt.
 .include $ROOT/build/benches/decision_steps.inc
-.option method=gear klu
-.tran 0.25n {trelease+(ncycles+1.8)*tclk} 0 5n
+* At the default reltol mu_eff is converged to about 0.1 C at tt and 0.2 C at fast_hot,
+* which the agreement row cannot spare. reltol 1e-4 with trtol 7 reads within 0.007 C
+* of reltol 1e-4 with trtol 1, in 60% of its time (tt, runs by hand).
+.option method=gear klu reltol=1e-4
+.tran 0.25n {trelease+(ncycles+0.6)*tclk} 0 20n
 
 .control
+* ngspice drops trtol to 1 while XSPICE devices are in the circuit, so set its usual 7
+set xtrtol=7
 run
 rusage time
 

@@ -3,9 +3,10 @@
 
 The StrongARM regenerates in well under a nanosecond. With long time steps, gear
 integration holds it at its metastable point and decisions come out wrong, so the
-benches put a corner every 1 ns for the first 60 ns of every PH1 and let the steps
+benches put a corner every 1 ns for the first 45 ns of every PH1 and let the steps
 grow elsewhere. ngspice starts again at a tenth of the gap after each corner, so the
-steps there run from 0.1 to 0.4 ns. The source drives only its own load resistor.
+steps there run from 0.1 to 0.4 ns. The latch has decided by about 17 ns at tt and
+32 ns at slow_cold. The source drives only its own load resistor.
 """
 
 import argparse
@@ -31,7 +32,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--first-fall", type=float, default=1e-6, help="first falling CLK edge, s")
     parser.add_argument("--period", type=float, default=1e-6)
-    parser.add_argument("--window", type=float, default=60e-9)
+    parser.add_argument("--window", type=float, default=45e-9)
     parser.add_argument("--spacing", type=float, default=1e-9)
     parser.add_argument("--out", required=True)
     args = parser.parse_args()

@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import simulate  # noqa: E402
 from model.noise import code_noise, integrate, share  # noqa: E402
-from model.part import NOMINAL_VDD, SUPPLIES, add_words, build_part  # noqa: E402
+from model.part import (CHARGE_TEMPERATURES, NOMINAL_VDD, SAMPLE_TEMPERATURES, SUPPLIES,  # noqa: E402
+                        add_words, build_part)
 from model.reading import SPAN, curvature_error, envelope, insertions, reading_error, worst  # noqa: E402
 from model.simulate import PERIOD, Point, SimulationError  # noqa: E402
 
@@ -52,8 +53,12 @@ def main():
         raise SimulationError(f"the production trim procedure is missing: {error}") from None
     steps = procedure.load_steps()
 
-    # blocks at 1.8 V over temperature, and at the other supplies
-    part = build_part(folder / "blocks", header, netlist)
+    # Blocks at 1.8 V over temperature, and at the other supplies. A mismatch sample takes
+    # its charge error and its further words at 0 and 70 C only, to keep the sample runs
+    # short. Its charge error is then linear in temperature.
+    nominal_part = not os.environ.get("SIGNOFF_SEED")
+    charge_temperatures = CHARGE_TEMPERATURES if nominal_part else SAMPLE_TEMPERATURES
+    part = build_part(folder / "blocks", header, netlist, charge_temperatures=charge_temperatures)
 
     # production's two reads, its word, A and B
     signs = {"off": (0.0, 0.0), "plus_minus": (INSERTION_ERROR, -INSERTION_ERROR),
@@ -69,10 +74,10 @@ def main():
 
     # The part again at every word chosen. code_noise is judged on the nominal parts only,
     # so the mismatch samples skip the .noise runs.
-    nominal_part = not os.environ.get("SIGNOFF_SEED")
     words = {trim.word for trim in (*trims.values(), *trims_128.values(), *singles.values())}
     results = add_words(part, folder / "words", header, netlist, words,
-                        noise_point=Point(corner_temperature, corner_vdd, 32) if nominal_part else None)
+                        noise_point=Point(corner_temperature, corner_vdd, 32) if nominal_part else None,
+                        temperatures=None if nominal_part else SAMPLE_TEMPERATURES)
 
     # reading errors, 0 to 70 C
     errors = {}

@@ -38,8 +38,8 @@ stands in the pending list (signoff/pending) until it is.
      - Agreement bench, row mu_eff_agreement (at most 0.3 C either way):
        the conversion's mu_eff less a model fitted at least 15 C away from
        the corner reads -0.005, -0.013 and +0.022 C at tt, slow_cold and
-       fast_hot (CI). The planted 0.3 C fault is not built
-       (mu-eff-fault, pending).
+       fast_hot (CI). The planted 0.3 C fault was withdrawn in the third
+       round (R30), so the row's power to fail is not shown by a fault.
    * - R3
      - The supply allowance was spent twice (6 %/V on the unit current and
        0.5 %/V on the ratio give 0.85 C/V at fast_hot).
@@ -143,7 +143,8 @@ stands in the pending list (signoff/pending) until it is.
      - The model takes the integrator's charge error from transistor
        simulations at several temperatures for each corner, and a row
        holds mu_eff to the model within a few tenths of a degree.
-     - Model bench: charge runs at 0, 35 and 70 C for every part. The
+     - Model bench: charge runs at 0, 35 and 70 C for the nominal parts
+       and at 0 and 70 C for the mismatch seeds. The
        nominal parts' charge error moves by at most 0.12 C over
        temperature, no sign of a short transfer. Agreement bench: mu_eff
        within 0.03 C of a model fitted away from the corner (CI).
@@ -299,3 +300,118 @@ that the README names; the others name their run.
      - degrades margin
      - As R20.
      - As R20.
+
+Third round
+-----------
+
+The third round was held on the drawn core with the model and the
+production trim in place (commit 7ae9836). It read the .noise spectrum of
+the model's tt run at SUM device by device, checked model/noise.py's
+weighting against a Monte Carlo of a sampled 1/f and white process (within
+3%), checked the trim's curvature against a Gummel-Poon calculation of the
+kit's PNP (0.05 to 0.09 C against the model's 0.06 C), and worked the
+planned changes (a chop every M cycles, right-plate switches swapped by the
+chop, a new trim form, the reads' noise) by hand on the netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - One chop at N/2 leaves the OTA's 1/f noise. Its corner is near
+       1 MHz (117 nV/rtHz at 1 MHz, 436 nV/rtHz at 10 kHz, mostly the
+       NMOS mirror loads), so code_noise reads about 0.164 C at every
+       corner against 0.1 C.
+     - blocks code_noise
+     - CHOP every M cycles, M a power of two. With the same spectrum the
+       OTA's term falls to 0.032 to 0.039 C for M from 1 to 64, and the
+       total to about 0.063 C. Any pattern with equal packet counts in
+       the two states cancels the offset, because every packet sees the
+       same right plate. Not built yet.
+     - Model bench, code_noise with its terms at every corner
+       (pending).
+   * - R25
+     - The two right-plate switches leave a constant charge every cycle
+       that the chop cannot see, about 0.65 C rms, with 3, 4 and 2 of 8
+       parts beyond 1 C at tt, slow_cold and fast_hot.
+     - costs 2 C of the array's range
+     - CHOP swaps the two switches' roles, which leaves 1.25 C/V times the
+       sum of their threshold errors, about 0.1 C rms. The far sides'
+       steering changes only after GR2 has fallen. Not built yet.
+     - Charge bench over 8 seeds at every corner (charge_error and
+       chop_residue, pending).
+   * - R26
+     - The model reads the two trim codes without noise. At 0.164 C rms,
+       3 sigma on each read extrapolates 2.43 times to 0 C, about 1.2 C.
+     - trimmed_error passes falsely
+     - Each insertion's read carries 3 sigma of the part's code noise at
+       opposite signs, both ways round, beside the 0.4 C insertion error,
+       with .noise at every part. Not built yet.
+     - Model bench at every corner and seed (open).
+   * - R27
+     - Production's table gives the gain of a nominal part for the chosen
+       word. The array's shift is nearly constant in S while the error it
+       cancels is PTAT, so a part trimmed to word 63 keeps a slope 3.6%
+       below the table's and reads -1.62 C at 0 C with perfect reads.
+     - blocks trimmed_error beyond about word 52 or below 12
+     - The gain of the part as trimmed, from the table and the part's
+       PTAT error estimated from the mean of both reads, and the offset
+       from the mean of both reads. Not built yet.
+     - Model bench with parts at words 0, 8, 56 and 63 at ss and ff, and
+       a procedure test with a synthetic part (open).
+   * - R28
+     - The counter takes LENGTH combinationally. A change from 128 to 8192
+       at cycle 100 leaves 64 packets in one chop state and 8128 in the
+       other, and 8192 to 128 at cycle 3000 wraps the count and ends after
+       16512 cycles.
+     - wrong code with no flag
+     - LENGTH and M registered in the reset cycle. Not built yet.
+     - RTL bench case that changes both during a conversion (open).
+   * - R29
+     - The emitters' 0.052 C is almost all flicker of dVBE from the PNPs
+       and a unit source, which the OTA's chop cannot touch. Counted down
+       to one cycle a year instead of from 1 Hz it rises to 0.124 C a
+       read, so a trim read carries about 0.13 C rms even with the OTA
+       chopped.
+     - trimmed_error passes falsely
+     - The trim model counts flicker down to one cycle a year by
+       extrapolating the 1/f slope below 1 Hz, while code_noise keeps the
+       spectrum from 1 Hz. Only dynamic element matching of the PNPs
+       removes the PNPs' own flicker. Not built yet.
+     - Model bench's read noise with both bands and its terms (open).
+   * - R30
+     - The planted 0.3 C fault on mu_eff_agreement cannot be built. The
+       model takes the integrator's charge from the same transistors, and
+       a first-order loop's mean does not depend on the comparator. Slips
+       in the comparator and the RST driver moved mu_eff by 0.01 C and
+       lost 0.9% of one packet (doc/failures.md).
+     - a requirement that cannot be met
+     - The fault is withdrawn. mu_eff_agreement stays a row.
+     - None.
+   * - R31
+     - CI took 2738 s against 30 minutes. Six 128-cycle conversions of
+       about 1300 s each started 12 minutes in, behind 27 model runs of
+       about 215 s. The tt conversion took 121830 time points for 130
+       cycles (18407 rejected) and spent 762 of its 1026 s in device
+       evaluation.
+     - CI over its aim, and the main job takes 17 minutes
+     - The conversion bench forces short steps through the first 45 ns of
+       each PH1 instead of 60 ns, allows steps of up to 20 ns, and runs at
+       reltol 1e-4 with trtol 7, which the kit's XSPICE counter otherwise
+       holds at 1. The model bench's operating points run without the OTA
+       and the comparator, and its mismatch samples run charge transients
+       at 0 and 70 C only. The agreement bench builds only its corner's
+       supply runs.
+     - CI wall time on a clean clone, and `make conversion`.
+   * - R32
+     - `make conversion` at tt prints 32.4 C for a die at 27 C, because the
+       conversion bench converts with the first circuit's A and B.
+     - the product's first figure wrong for a new user
+     - One nominal line, taken from production's table at word 32. Not
+       built yet.
+     - `make conversion` on a fresh clone (open).

@@ -11,7 +11,9 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 PNP_MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
-PNP_GDS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/pymacros/cells"
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("layout/core.py: PDK_ROOT is not set")
+PNP_GDS = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/pymacros/cells"
            / f"fixed_devices/bjt/pnp/{PNP_MODEL}.gds")
 
 LAYERS = {

@@ -2,6 +2,7 @@
 """Renders a GDS cell to a PNG with the kit's layer colours."""
 import argparse
 import os
+import sys
 from pathlib import Path
 
 import klayout.lay as lay
@@ -12,7 +13,9 @@ parser.add_argument("--out", default="doc/img/core_layout.png")
 parser.add_argument("--width", type=int, default=900)
 args = parser.parse_args()
 
-colours = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("layout/plot.py: PDK_ROOT is not set")
+colours = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 view = lay.LayoutView()
 view.load_layout(args.gds)
 view.load_layer_props(str(colours))

@@ -12,6 +12,7 @@ from .simulate import Point, SimulationError
 
 DC_TEMPERATURES = (0.0, 35.0, 70.0)
 CHARGE_TEMPERATURES = (0.0, 35.0, 70.0)
+SAMPLE_TEMPERATURES = (0.0, 70.0)       # charge runs and further words at a mismatch sample
 SUPPLIES = (1.62, 1.98)
 SUPPLY_TEMPERATURE = 35.0
 NOMINAL_VDD = 1.8
@@ -76,13 +77,14 @@ def build_part(folder, header, netlist, dc_temperatures=DC_TEMPERATURES,
                 results.values["capacitors"], ops, tuple(dc_temperatures))
 
 
-def add_words(part, folder, header, netlist, words, noise_point=None):
-    """Simulates further words of the same part at 1.8 V and the part's temperatures, and
-    the noise runs, then refits its core. The part's circuit text is unchanged, so the kit
-    draws the same mismatch; word 32 at the middle temperature is read again to prove it."""
+def add_words(part, folder, header, netlist, words, noise_point=None, temperatures=None):
+    """Simulates further words of the same part at 1.8 V, at the part's temperatures or the
+    ones given (two at least), and the noise runs, then refits its core. The part's circuit
+    text is unchanged, so the kit draws the same mismatch; word 32 at the middle temperature
+    is read again to prove it."""
     check = Point(sorted(part.temperatures)[len(part.temperatures) // 2])
     points = [check] + [Point(t, NOMINAL_VDD, word) for word in sorted(set(words)) if word != 32
-                        for t in part.temperatures]
+                        for t in (temperatures or part.temperatures)]
     results = simulate.simulate_words(folder, header, netlist, points, noise_point)
     before = next(op for op in part.ops if op.point == check)
     again = results.ops[check]

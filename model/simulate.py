@@ -14,9 +14,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 from charge_stream import bitstream, pwl  # noqa: E402
 
 PERIOD = 1e-6
-HALF = 2                       # cycles in each chop state of a charge run
-STREAM_RATIO = 0.52            # alternates at every ratio from 0.40 to 0.62 over so few cycles
+HALF = 3                       # cycles in each chop state of a charge run, the first not read
+STREAM_RATIO = 0.52            # 1, 0, 1, 0, 1, 0: each state reads a packet of either branch
 NOMINAL_VDD = 1.8
+ALPHA = 12
 UNITS_ON_PLATE = 13            # Cu and alpha Cu share the right plate
 CINT_UNITS = 8
 
@@ -46,6 +47,10 @@ class OperatingPoint:
     @property
     def dvbe(self):
         return self.veb - self.vea
+
+    @property
+    def ratio(self):
+        return ALPHA * self.dvbe / (self.vea + ALPHA * self.dvbe)
 
 
 @dataclass
@@ -95,10 +100,26 @@ def bits(word):
 
 # Deck of the part
 
-def part_circuit(header, netlist):
-    """The loop's blocks of one part. Every run of a part must use this text unchanged,
-    since the kit draws mismatch in the order the instances are read."""
-    stream = [1] + bitstream(STREAM_RATIO, 2 * HALF)
+def charge_stream(half=HALF):
+    """BS of a charge run, the reset cycle's preset first. Each chop state's ratio is read from
+    its packets after the first, and those must hold a one and a zero, so that the VBE and the
+    dVBE branch both enter the charge error."""
+    stream = [1] + bitstream(STREAM_RATIO, 2 * half)
+    for first in (1, half + 1):
+        read = set(stream[first + 1:first + half])
+        if read != {0, 1}:
+            raise SimulationError(f"the charge run's stream {stream} reads only "
+                                  f"{'VBE' if read == {1} else 'dVBE'} packets in a chop state")
+    return stream
+
+
+def part_circuit(header, netlist, loop=True):
+    """The loop's blocks of one part. Every run of a part must use this text, since the kit
+    draws mismatch in the order the instances are read. Without the loop, the text stops
+    short of the OTA and the comparator, which come last and do not load VEA or VEB. The
+    bias, the core and the integrator then draw the same values, and at 1.8 V the operating
+    point converges without gmin stepping, in a tenth of the time."""
+    stream = charge_stream()
     chop = [0] * (HALF + 1) + [1] * HALF
     lines = [
         f".include {header}",
@@ -113,8 +134,11 @@ def part_circuit(header, netlist):
         "Xcore vcore 0 iref trim0 trim1 trim2 trim3 trim4 trim5 vea veb core",
         "Xphases vdda 0 clk ph1 ph1d ph2 ph2d cmp phases",
         "Xint vdda 0 vea veb vcm sum out ph1 ph1d ph2 ph2d bs rst integrator",
-        "Xota vdda 0 vcm_ota sum out vbn chop ota",
-        "Xcmp vdda 0 out vcm cmp rst bsload comparator",
+    ]
+    if loop:
+        lines += ["Xota vdda 0 vcm_ota sum out vbn chop ota",
+                  "Xcmp vdda 0 out vcm cmp rst bsload comparator"]
+    lines += [
         "Vnoise_in vcm_ota vcm 0 ac 1",
         "",
         "* drive levels scaled by the supply, so alter moves them together",
@@ -237,8 +261,23 @@ def capacitor_lines(folder):
 SCALAR = re.compile(r"^\s*(\S+)\s*=\s*(\S+)")
 
 
-def run_ngspice(deck_path, folder, timeout=900):
-    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder,
+def start_up_file():
+    """signoff's .spiceinit, which sets what every deck bench runs with (ngbehavior=hsa among
+    others). The kit's mismatch draws depend on it."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    path = Path(folder, ".spiceinit") if folder else None
+    if path is None or not path.is_file():
+        raise SimulationError("signoff's .spiceinit was not found (SPICE_USERINIT_DIR); run the bench through signoff")
+    return path.read_text()
+
+
+def run_ngspice(deck_path, timeout=900):
+    """Runs a deck in its own folder and returns its log. The start-up file goes beside the
+    deck, where ngspice reads it first, so a hand run in that folder draws the same part."""
+    deck_path = Path(deck_path)
+    folder = deck_path.parent
+    Path(folder, ".spiceinit").write_text(start_up_file())
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                             capture_output=True, text=True, timeout=timeout)
     log = result.stdout + result.stderr
     Path(folder, deck_path.stem + ".log").write_text(log)
@@ -301,7 +340,7 @@ def crossing(time, signal, level, start, falling=True):
     return time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
 
 
-def delivered_ratios(time, vea, veb, summing, out, ph2, bs, chop, vdd, alpha=12, half=HALF):
+def delivered_ratios(time, vea, veb, summing, out, ph2, bs, chop, vdd, alpha=ALPHA, half=HALF):
     """The charge bench's reads: ratio of each chop state from its ones and the residue
     V(OUT) - V(SUM) just after PH2 of cycles 1, half, half + 1 and 2 half."""
     at = lambda signal, when: float(np.interp(when, time, signal))
@@ -442,64 +481,73 @@ def write_deck(folder, name, circuit, control):
     return deck
 
 
-def simulate_blocks(folder, header, netlist, op_points, charge_points):
-    """DC operating points and charge runs of one part in one ngspice run."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    control = ["save v(vea) v(veb) v(vcm) v(sum) v(out) v(ph2) v(bs) v(chop) v(vdda) i(vcore)"]
-    expected = []
-    for point in op_points:
-        control += op_lines(point, folder)
-        expected.append(("op", point.tag))
-    control += capacitor_lines(folder)
-    for point in charge_points:
-        control += charge_lines(point, folder)
-        expected.append(("tran", point.tag))
-    deck = write_deck(folder, "blocks", part_circuit(header, netlist), control)
-    log = run_ngspice(deck, folder)
-    check_plots(log, expected)
-
-    results = Results()
-    for point in op_points:
-        results.ops[point] = read_op(folder / f"op_{point.tag}.txt", point)
-    results.values["capacitors"] = read_capacitors(folder / "capacitors.txt")
-    for point in charge_points:
-        results.charge[point] = read_charge(folder / f"tran_{point.tag}.txt", point)
-    return results
-
-
-def simulate_words(folder, header, netlist, op_points, noise_point=None):
-    """DC at further words, and the noise runs, on the same part (same circuit text)."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+def simulate_dc(folder, header, netlist, op_points, name):
+    """Operating points of one part, and its right plate's capacitors, without the loop."""
     control, expected = [], []
     for point in op_points:
         control += op_lines(point, folder)
         expected.append(("op", point.tag))
-    circuit = part_circuit(header, netlist) + DC_PATH
-    if noise_point is not None:
-        control += noise_lines("core_vea", "vea", "vcore", noise_point, folder)
-        control += noise_lines("core_dvbe", "veb,vea", "vcore", noise_point, folder, sources=False)
-        control += integrating_lines("ota", noise_point, folder)
-        expected += [("noise", "core_vea"), ("noise", "core_dvbe"), ("noise", "ota")]
-    deck = write_deck(folder, "words", circuit, control)
-    log = run_ngspice(deck, folder)
-    check_plots(log, expected)
-    if noise_point is not None:
-        deck = write_deck(folder, "resistor", RESISTOR_CHECK.format(header=header),
-                          resistor_lines(folder, noise_point.temperature_c))
-        check_plots(run_ngspice(deck, folder), [("op", "resistor"), ("noise", "resistor")])
+    control += capacitor_lines(folder)
+    deck = write_deck(folder, name, part_circuit(header, netlist, loop=False), control)
+    check_plots(run_ngspice(deck), expected)
+    ops = {point: read_op(folder / f"op_{point.tag}.txt", point) for point in op_points}
+    return ops, read_capacitors(folder / "capacitors.txt")
 
+
+def same_part(ops, charge):
+    """Each charge run starts from the operating point of the loop at its own point. Where
+    that point was also run without the loop, the two ratios must agree, or the runs drew
+    different parts."""
+    for point, run in charge.items():
+        if point in ops:
+            if abs(ops[point].ratio - run.mu_dc) > 1e-5:
+                raise SimulationError(f"the charge run at {point.tag} starts from another part: ratio "
+                                      f"{run.mu_dc:.7f} in the loop, {ops[point].ratio:.7f} without it")
+
+
+def simulate_blocks(folder, header, netlist, op_points, charge_points):
+    """DC operating points and charge runs of one part."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     results = Results()
-    for point in op_points:
-        results.ops[point] = read_op(folder / f"op_{point.tag}.txt", point)
-    if noise_point is not None:
-        # The raw files with every source run to 16 MB each, so they go once read.
-        read_integrating_op(folder / "op_ota.txt", noise_point.vdd)
-        for name in ("core_vea", "core_dvbe", "ota"):
-            results.noise[name] = read_noise(folder, name)
-            Path(folder, f"noise_{name}.raw").unlink()
-        results.values["resistor_noise_ratio"] = read_resistor_check(folder, noise_point.temperature_c)
+    results.ops, results.values["capacitors"] = simulate_dc(folder, header, netlist, op_points, "dc")
+
+    if charge_points:
+        control = ["save v(vea) v(veb) v(vcm) v(sum) v(out) v(ph2) v(bs) v(chop) v(vdda)"]
+        for point in charge_points:
+            control += charge_lines(point, folder)
+        deck = write_deck(folder, "blocks", part_circuit(header, netlist), control)
+        check_plots(run_ngspice(deck), [("tran", point.tag) for point in charge_points])
+        for point in charge_points:
+            results.charge[point] = read_charge(folder / f"tran_{point.tag}.txt", point)
+        same_part(results.ops, results.charge)
+    return results
+
+
+def simulate_words(folder, header, netlist, op_points, noise_point=None):
+    """DC at further words, and the noise runs, on the same part."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    results = Results()
+    results.ops, _ = simulate_dc(folder, header, netlist, op_points, "words")
+    if noise_point is None:
+        return results
+
+    control = noise_lines("core_vea", "vea", "vcore", noise_point, folder)
+    control += noise_lines("core_dvbe", "veb,vea", "vcore", noise_point, folder, sources=False)
+    control += integrating_lines("ota", noise_point, folder)
+    deck = write_deck(folder, "noise", part_circuit(header, netlist) + DC_PATH, control)
+    check_plots(run_ngspice(deck), [("noise", "core_vea"), ("noise", "core_dvbe"), ("noise", "ota")])
+    deck = write_deck(folder, "resistor", RESISTOR_CHECK.format(header=header),
+                      resistor_lines(folder, noise_point.temperature_c))
+    check_plots(run_ngspice(deck), [("op", "resistor"), ("noise", "resistor")])
+
+    # The raw files with every source run to 16 MB each, so they go once read.
+    read_integrating_op(folder / "op_ota.txt", noise_point.vdd)
+    for name in ("core_vea", "core_dvbe", "ota"):
+        results.noise[name] = read_noise(folder, name)
+        Path(folder, f"noise_{name}.raw").unlink()
+    results.values["resistor_noise_ratio"] = read_resistor_check(folder, noise_point.temperature_c)
     return results
 
 

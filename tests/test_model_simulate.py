@@ -177,3 +177,43 @@ def test_a_deck_that_ngspice_refuses_fails(tmp_path):
     (tmp_path / "cells.spice").write_text("* no cells\n")
     with pytest.raises(SimulationError):
         simulate_words(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", [Point(27.0)])
+
+
+def test_each_chop_state_reads_both_branches():
+    from model.simulate import HALF, charge_stream
+    stream = charge_stream()
+    assert set(stream[2:HALF + 1]) == {0, 1}
+    assert set(stream[HALF + 2:2 * HALF + 1]) == {0, 1}
+    # two cycles a state read one packet each, both of the dVBE branch
+    with pytest.raises(SimulationError):
+        charge_stream(2)
+
+
+def test_dc_circuit_is_the_loop_cut_after_the_integrator():
+    def instances(text):
+        return [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    loop = instances(part_circuit("h.spice", "n.spice"))
+    dc = instances(part_circuit("h.spice", "n.spice", loop=False))
+    assert loop[:len(dc)] == dc and dc[-1] == "Xint"
+    assert loop[len(dc):] == ["Xota", "Xcmp"]
+
+
+def test_a_charge_run_of_another_part_fails():
+    from model.simulate import ChargeRun, OperatingPoint, same_part
+    point = Point(35.0)
+    op = OperatingPoint(point, vea=0.62, veb=0.676, core_current=4e-6)
+    same_part({point: op}, {point: ChargeRun(point, op.ratio + 1e-7, (0.5, 0.5), 0.0, 0.2)})
+    with pytest.raises(SimulationError):
+        same_part({point: op}, {point: ChargeRun(point, op.ratio + 1e-3, (0.5, 0.5), 0.0, 0.2)})
+
+
+def test_runs_need_signoffs_start_up_file(tmp_path, monkeypatch):
+    from model.simulate import start_up_file
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(SimulationError):
+        start_up_file()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(SimulationError):
+        start_up_file()
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    assert "ngbehavior=hsa" in start_up_file()

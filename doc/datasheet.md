@@ -47,6 +47,8 @@ Both capacitors share one right plate, which sits on VCM in PH1 and on SUM in PH
 
 The OTA is chopped. CHOP swaps its input pair, the diode side of its mirror and the second stage's gate with the Miller network, so its offset changes sign halfway through a conversion and the two halves' errors cancel in the count. CHOP changes in PH1 of the cycle after decision N/2, while only the integrating capacitor touches SUM.
 
+The NMOS mirror loads carry about 250 kohm of poly in their sources, and the second stage the same at its shared source, so X stays at the diode's level. The degeneration cuts the mirror's 1/f noise at the input about six times in power, where longer loads would move the mirror pole into the reset cycle's crossing.
+
 RST must fall within about 5 ns of the rising CLK edge that ends the reset cycle, before PH2D rises. If it falls later, the first packet lands in the shorted capacitor and is lost while the counter counts it. A counter built from standard cells meets this with its clock-to-output delay and one buffer.
 
 ## Trim
@@ -61,7 +63,7 @@ The curves below are drawn by `make plots` (doc/plot_trim.py) from the core benc
 
 ## Accuracy after the production trim
 
-The accuracy rows are figures of the model (model/, run by benches/model_bench.py). At every corner and mismatch seed the model bench simulates the part's own blocks on transistors (the extracted core at DC at 0, 35 and 70 C and at 1.62 and 1.98 V, the integrator's delivered charge in both chop states at the same three temperatures and at both ends of the supply range at 35 C, and, for the nominal parts, .noise of the core and the OTA), fits the part's model to them, and then trims the part as production does (doc/production_trim.md). It reads two 8192-cycle codes at 25 and 60 C at word 32, chooses the word and A and B with production's table of a typical part, simulates the part again at the chosen word, and reads it from 0 to 70 C in 1 C steps, quantisation included. The die temperature at the two insertions is taken 0.4 C off in opposite directions, both ways round, and the part trimmed at 1.8 V is read at 1.62, 1.8 and 1.98 V with the same word, A and B. The error below is the largest of all those reads, and the plots show its magnitude at each temperature for every part.
+The accuracy rows are figures of the model (model/, run by benches/model_bench.py). At every corner and mismatch seed the model bench simulates the part's own blocks on transistors (the extracted core at DC at 0, 35 and 70 C and at 1.62 and 1.98 V, the integrator's delivered charge in both chop states, one packet of each branch in each state, at the same three temperatures (0 and 70 C at the mismatch seeds) and at both ends of the supply range at 35 C, and, for the nominal parts, .noise of the core and the OTA), fits the part's model to them, and then trims the part as production does (doc/production_trim.md). It reads two 8192-cycle codes at 25 and 60 C at word 32, chooses the word and A and B with production's table of a typical part, simulates the part again at the chosen word, and reads it from 0 to 70 C in 1 C steps, quantisation included. The die temperature at the two insertions is taken 0.4 C off in opposite directions, both ways round, and the part trimmed at 1.8 V is read at 1.62, 1.8 and 1.98 V with the same word, A and B. The error below is the largest of all those reads, and the plots show its magnitude at each temperature for every part.
 
 Figures from the model bench in the CI run of 2026-12-26 on commit f252466 (model fitted to simulations with the extracted core and the other cells as schematics). Ranges are over the 8 fixed mismatch seeds.
 

@@ -108,6 +108,20 @@ The 1/f term barely moves, because at low frequency SUM follows the OTA's input 
 
 With gm/ID 10 and L 8 um the model bench meets the row, at 0.090, 0.089 and 0.090 C at tt, slow_cold and fast_hot (OTA 1/f 0.066 to 0.067 C, white 0.027 to 0.030 C), and the preset bench still reads a one at all four seeds at tt. trimmed_error moves from 1.10 to 1.20 C at tt and from 1.13 to 1.30 C at fast_hot. The OTA bench misses ota_stability at every corner, with 55.9, 58.8 and 52.8 degrees nominal at tt, slow_cold and fast_hot, and 49.8, 51.8 and 47.5 degrees at the worst of 8 seeds. The mirror loads stay at gm/ID 15, L 2 um, so code_noise stays missed at about 0.165 C. XM6A and XM6B were not changed. A fix needs the mirror's 1/f noise cut without a slower mirror pole in the reset cycle, or the chop to remove more of the 1/f noise than one swap per conversion does. Neither has been tried.
 
+**The long mirror with a retuned compensation leaves an offset the chop cannot cancel (code noise, attempt 2).** XM3 and XM4 went to gm/ID 8 and L 8 um (W 0.48 um), the Miller capacitor from 7.8 to 9 um a side and the nulling resistor from l 220 to 250 um, with XM6A and XM6B unchanged as in attempt 1. The model bench met code_noise at 0.091, 0.090 and 0.091 C at tt, slow_cold and fast_hot (OTA 1/f 0.068 to 0.069 C). The OTA bench met ota_stability at fast_hot with 67.3 degrees nominal and 63.6 at the worst of 8 seeds, and hand runs of its deck read 70.1 degrees at tt and 72.4 at slow_cold. The PH2 crossing fell to 3.28 MHz at fast_hot against 4.28 MHz. It was not kept, because the gain stage no longer matches the mirror loads. X must sit at XM6's own VGS, 0.13 V below the diode, and the first stage's imbalance then leaves about -0.6 mV at SUM in both chop states. The chop swaps the mirror's roles but not this imbalance, so the offset keeps its sign and adds charge to every packet. In the model's charge runs the charge error moved from -0.52 to +2.91 C at tt (35 C), the trim word from 29 to 49 and trimmed_error from 1.15 to 1.44 C (1.60 C at fast_hot). Long gain devices that match the loads have an fT of about 24 MHz and pull the output pole in, and the reset cycle then needed a Miller capacitor of 15 um a side and a third second-stage unit for 60 degrees, with the PH2 crossing at 1.1 MHz (hand runs of the OTA bench's deck at fast_hot). All figures are from signoff sim runs on the schematic, 2026-12-26, unless called hand runs.
+
+**Degenerated mirror loads meet code_noise (code noise, attempt 3, kept).** XM3 and XM4 keep their size and get about 250 kohm of res_high_po (w 0.35 um, l 250 um) in their sources, which gives gm R near 1.5 and cuts their 1/f noise at the input by about 6 in power. XM6A and XM6B get the same resistors at their shared source, so X stays at the diode's level and the offset at SUM moved by 5 uV (hand run of the model's noise deck at tt). The degenerated gain stage lost gm at the output pole, and without help the reset cycle had under 40 degrees at fast_hot. A MIM capacitor of 16 um a side on the gain stage's source gives the gm back from a few MHz. The compensation moved to 6.5 um a side and l 280 um. The mirror's nodes now sit about 0.13 V higher, and at slow_cold the chop switches at D1, D2, MG and X had so little overdrive that one chop state of seed 4 read 52.8 degrees. They went from W 0.84 to 1.68 um. The resistors' white noise is in the OTA's term (about 6% each of the OTA's noise at SUM between 10 and 500 kHz), and their own 1/f noise is nil in the kit's model. Model bench, nominal part (signoff sim runs, schematic, 2026-12-26; the figures before are from the same runs of the unchanged OTA):
+
+| corner | noise_rms_c, C | OTA white, C | OTA 1/f, C | model charge error at 35 C, C (before) | trimmed_error, C (before) |
+|---|---|---|---|---|---|
+| tt | 0.092 | 0.025 | 0.071 | -0.69 (-0.52) | 1.04 (1.15) |
+| slow_cold | 0.092 | 0.025 | 0.070 | +0.15 (-0.80) | 1.37 (1.12) |
+| fast_hot | 0.093 | 0.027 | 0.072 | -0.45 (-0.37) | 1.04 (1.13) |
+
+The OTA bench (signoff sim runs, schematic) reads 73.1, 74.6 and 69.7 degrees at tt, slow_cold and fast_hot, and 63.8, 65.4 and 61.9 degrees at the worst of 8 seeds. The current is unchanged. The PH2 configurations cross at 0.91 to 0.94 of their old frequency (3.18, 2.62 and 3.92 MHz) with 82 to 86 degrees (96 to 99 before), and the DC gain at VCM fell to 72.7, 74.1 and 70.1 dB (75.8, 73.7 and 78.0 before), down to 65.8 dB over the seeds at fast_hot. PH2 settling is the open cost. From the OTA bench's figures alone, a crossing 6 to 9% lower leaves a linear settling error 2 to 3 times as large at the end of PH2. The bypass capacitor also makes a slow tail that those figures do not show. In a hand run of the model's charge deck at slow_cold (35 C) SUM still moves by 400 to 500 uV in the last 100 ns of PH2, and the two branches end 160 uV apart instead of 66 uV, which we take to be the source of the shift in the model's charge error. A larger bypass capacitor made the tail worse (22 um a side: +1.6 C at tt) and a smaller one cost the margin. The preset bench still reads a one at all four seeds at tt. At the crossed corners the OTA bench reads 76.5, 68.2, 77.3 and 60.6 degrees at ss_hot, ff_cold_low_supply, ff_hot_high_rc and ss_cold_low_rc (73.5, 67.2, 73.6 and 65.9 before), so ss_cold_low_rc is left with almost no margin. The charge bench has not been run on this OTA, nor the conversion and settling benches.
+
+The model's weighting also gives the 1/f term of the old OTA with a chop more often than once a conversion: 0.054 C for a swap every 512 cycles, 0.021 C every 64 and 0.011 C every 16 (hand computation on the tt noise run, without the residue of each swap).
+
 ## Integrator
 
 **The dVBE transfer was 3% short at fast_hot.** When a left-plate switch opened at the end of PH1D, its channel charge pulled both plates of the now floating capacitor down, the right plate went below VSS and lost charge through its junctions. The left-plate switches went from W = 4 um to 2 um (W/L is still 4), and MIM ballast was put on the right plates (1 Cu on the VBE branch, 2 Cu on the dVBE branch).
@@ -146,11 +160,17 @@ With gm/ID 10 and L 8 um the model bench meets the row, at 0.090, 0.089 and 0.09
 
 **The charge bench's figure moved with its time steps.** The corners that force short steps through each decision also shift the delivered charge. On the nominal part at tt (runs by hand, 2026-12-25), the charge error read -0.27 C with corners every 0.25 ns, -0.51 C with corners every 1 ns, -0.447 C with plain 5 ns steps and -0.450 C with 0.25 ns steps throughout. The charge bench drives BS, so the comparator is only a load there, and it now runs on plain 5 ns steps. With plain steps, five and eight cycles a chop state read sample 2 at -1.97 and -1.94 C, in 58 s and 112 s, so the bench now runs five cycles a state (four are read).
 
-**A conversion took most of an hour.** The 128-cycle conversion at word 63 and tt ran for about 60 minutes on a shared core. Most of the time went into the 0.25 ns corners through each decision, because ngspice restarts at a tenth of the gap after every corner: 17 cycles of the charge bench took 217 s with them and 84 s without. Corners every 1 ns give steps of 0.1 to 0.4 ns there. On the 24-cycle loop check at tt (benches/loop.sp) they read the same decisions and a mu_eff of 0.495957, against 0.495955 with 0.25 ns steps throughout and 0.496105 with the old corners, in 53 s against 179 s and 79 s.
+**A conversion took most of an hour.** The 128-cycle conversion at word 63 and tt ran for about 60 minutes on a shared core. Most of the time went into the 0.25 ns corners through each decision, because ngspice restarts at a tenth of the gap after every corner: 17 cycles of the charge bench took 217 s with them and 84 s without. Corners every 1 ns give steps of 0.1 to 0.4 ns there. On a 24-cycle loop deck at tt, run by hand outside signoff and since removed, they read the same decisions and a mu_eff of 0.495957, against 0.495955 with 0.25 ns steps throughout and 0.496105 with the old corners, in 53 s against 179 s and 79 s.
+
+**Six 128-cycle conversions set the CI wall time.** A conversion at tt and word 32 took 410437 Newton iterations over 121830 time points (18407 of them rejected) and 398 s on one core, against about 1300 s each in the CI run on a full machine. Counted over one cycle at tt, 71% of the iterations fall in three stretches whose steps the truncation error sets at about four iterations a point: 2 to 6 ns after the falling clock edge (PH2 and PH2D open), 10 to 30 ns (PH1, the decision, PH1D) and 2 to 20 ns after the rising edge (PH1 and PH1D open, PH2 and PH2D close). The corners from 30 to 60 ns and the 5 ns steps in the quiet parts of both phases took the rest. The bench now ends the corners at 45 ns, allows steps of up to 20 ns and stops 0.6 us after the last cycle instead of 1.8 us. At tt that took 351087 iterations over 93387 points and read the same code (65), with mu_eff 0.507325 against 0.507327 (32.1048 against 32.1063 C), in 349 s through signoff against 432 s. At slow_cold it read the same code (59), 3.3707 against 3.3777 C and function -0.3294 against -0.3297 counts, in 354 s. At fast_hot it read the same code (74) and function -0.1679 counts, but 77.5776 against 77.6092 C. Most of that shift comes from the longer steps (20 ns alone moved fast_hot by -0.019 C and 10 ns by -0.012 C), while the shorter window alone moved every corner by less than 0.003 C. All figures come from runs by hand and through signoff on one core each, on a shared machine whose load moves wall times by about 10%.
+
+The steps at the edges were left alone, because mu_eff follows their plan. SUM floats through PH1, and its charge, which the residue keeps, moved by tens of electrons with the step plan through the comparator's kicks (48 uV on OUT - SUM in one cycle). ngspice holds trtol at 1 while XSPICE devices (the counter and its bridges) are in the circuit. With `set xtrtol=7` the tt conversion took 205516 iterations and 205 s, with the same code but mu_eff 0.153 C lower. With reltol = 1e-4 it took 680088 iterations and read 0.108 C lower, and with both 0.100 C lower, so the figure itself is converged only to about 0.1 C. Trtol switched between 7 and 1 by phase (stop and resume in the control block, 1 only around the edges that open switches) took 268872 iterations and read 0.018 C higher, but the 503 resumes made the run slower than before. BSIM4 bypass saved 40% of the device time but moved OUT by 0.2 to 0.8 mV a cycle (12 cycles at tt), and is not kept.
+
+The bench now runs at reltol 1e-4 with trtol 7 (`set xtrtol=7`). At tt that read mu_eff within 0.007 C of reltol 1e-4 with trtol 1 (0.507169 against 0.507158) in 421 s against 727 s. trtol 7 alone at the default reltol took 205 s at tt, but read 0.05 C below the run at reltol 1e-4 there and 0.20 C below it at fast_hot (69.900 against 70.102 C, with the degenerated OTA), and with it the agreement bench at fast_hot read mu_eff_agreement at -0.367 C against its 0.3 C limit. So the conversion keeps the tighter tolerance, at about the time the bench took before (runs by hand and through signoff on one core each).
 
 **Every operating point of the core bench took about 500 Newton iterations.** The kit is read in HSPICE mode, in which ngspice starts every op cold and also makes every dc sweep point a full op, and the bias (the beta multiplier with its start-up) does not converge from a cold start without dynamic gmin stepping. The 74 ops of one core bench run took 199 s at tt. Nodesets near the typical solution on the bias and core nets cut each op to about 20 iterations, and the trim word is now stepped with alter instead of a new parse. With the default tolerance, Newton stopped several microvolts short on VEB - VEA and moved the ratio of word 63 by 27 ppm (trim_step 0.206 against 0.199 C), because it converges slowly there. With reltol 1e-7 and vntol 1e-9 every figure agrees with the gmin-stepped run within 1e-4 C, in 70 s (tt, extracted core, runs by hand on one core). At that tolerance one op in the CI run of 9a988ba (word 16 of fast_hot seed 3, one of 1998) failed gmin and source stepping and was found by ngspice's transient fallback, which signoff notes. That run's deck, run again by hand without nodesets at the default tolerance (every op gmin-stepped), read the same trim_step (0.242226 C) and trim_down and trim_up within 0.001 and 0.002 C. With reltol 1e-6 the op converged without the fallback, but trim_down moved by 0.004 C, so the tight tolerance stays.
 
-**Hand runs of a sample deck did not reproduce its figures.** A copied run folder, run by hand, drew other mismatch values, because signoff's .spiceinit sets ngbehavior=hsa. Hand runs now copy that file too.
+**Hand runs of a sample deck did not reproduce its figures.** A copied run folder, run by hand, drew other mismatch values, because signoff's .spiceinit sets ngbehavior=hsa. Hand runs now copy that file too. The model and agreement benches copy it from signoff's start-up folder (SPICE_USERINIT_DIR) beside every deck they run. Under signoff, ngspice already found it there, since the run folders hold none, so their seeds drew the same part as the deck benches' (sample 1 at tt, 0 C: VEA 0.677475 V with the file, 0.675845 V without).
 
 **A failed measure kept its old value.** The conversion bench presets every measure to a sentinel and stops with an error when the sentinel survives, so no figure is printed from a stale value.
 
@@ -160,6 +180,33 @@ With gm/ID 10 and L 8 um the model bench meets the row, at 0.090, 0.089 and 0.09
 
 **Narrow left-plate switches did not move the model's figure.** The first choice for the planted model fault was a left-plate switch drawn too narrow, so that the transfer would fall short in the cold. W = 0.42 um, with L = 0.5, 2 and 4 um, moved the charge error by only -0.04 to -0.35 C at slow_cold, nearly flat in temperature, which the two-point trim takes up (model bench, patched copies). The fault kept in tests/faults/ parks the dVBE branch at VSS instead of VEB, a copy of the VBE branch's parking line. Every zero then recharges 12 Cu from VSS in PH1D, and the model bench reads a trimmed error of 29.4 C at tt.
 
-**A model bench run took more than three minutes.** It runs at 27 parts in CI, and five charge transients of seven cycles took most of its time. The transients now hold each chop state for two cycles instead of three, and the mismatch samples skip the .noise runs, since code_noise is judged on the nominal parts. Note that the first cycle of each state is not read, so each chop state's ratio now comes from one packet, and with the fixed stream (1, 1, 0, 1, 0) both read packets are of the same branch. The other branch's charge error is then not measured at all. The agreement bench's conversions still matched the model within 0.03 C at the nominal parts of the three corners, but three cycles a state, which read one packet of each branch, is the sounder run and costs about a third more time. The nominal part at slow_cold then took 163 s with other runs sharing the machine. Note that the charge error moves with the run's length, from -0.52 to -0.75 C at 0 C and slow_cold with three and with two cycles a state, so the model's charge term is only as good as the agreement bench shows it to be against a whole conversion.
+**A model bench run took more than three minutes.** It runs at 27 parts in CI, and the integrator's charge transients took most of its time. A first cut held each chop state for two cycles instead of three and left out the .noise runs at the mismatch samples, since code_noise is judged on the nominal parts. The first cycle of each state is not read, though, so each state then read a single packet, and with the fixed stream (1, 1, 0, 1, 0) both were dVBE packets. The VBE branch's charge error was not measured at all.
 
-**No planted fault was found that moves mu_eff against the model by about 0.3 C.** The model takes the integrator's charge from its own transistor runs, so any imbalance inside the integrator, core or OTA is in the model too and cancels in the agreement. Only the parts that a conversion has and the charge runs do not (the comparator deciding BS, the RST and CHOP line drivers, the counter) can open a gap. A comparator tail four times longer (L 16 um) moved the conversion's mu_eff by 0.01 C at tt (agreement bench's conversion, hand run), and an RST driver with a weak pull-down (L 1.5 um, and W 0.42 um with L 8 um) delayed RST's fall by 1 and 3 ns and lost 0.0% and 0.9% of the first packet (preset bench extended by two cycles, tt). Neither is near 0.3 C, so this fault is not planted yet and stands in signoff/pending.
+The charge runs now hold each state for three cycles again, with the stream 1, 0, 1, 0, 1, 0 after the preset, so each state reads one packet of each branch, and model/simulate.py refuses a stream that reads one branch only. At tt the nominal part's charge error reads -0.43, -0.45 and -0.48 C at 0, 35 and 70 C, against -0.50, -0.52 and -0.54 C from the dVBE packets alone. Sample 1 reads -1.43 and -1.60 C at 0 and 70 C instead of -2.21 and -2.38 C, so the dVBE packets alone overstated the charge error of a part with an offset.
+
+The longer transients are paid for as follows:
+- The operating points run in a deck of their own that stops after the integrator. The kit draws mismatch in the order the instances are read, and the OTA and the comparator come last, so the bias, the core and the integrator draw the same values as in the whole loop. At sample 1, VEA and VEB agree with the whole loop's within 1e-10 V (runs by hand). Without the OTA an op at 1.8 V converges in about 50 Newton iterations instead of 700 to 1000 in gmin stepping. Each charge run's first point must match the op at the same point within 1e-5 in ratio (0.006 C), so a run that drew another part fails.
+- A mismatch sample runs its charge transients at 0 and 70 C only (1.62 and 1.98 V stay at 35 C) and its further words at 0 and 70 C. Refitting the parts of the earlier run this way left every trimmed error unchanged with words at two temperatures. The charge error at two temperatures moved sample 2's trimmed error from 1.016 to 1.068 C, because its curvature is lost.
+- trtol 14 instead of 7 in the charge runs took about a fifth off each run and moved the mean charge error by 0.04 C at most in 13 runs at tt, but it moved sample 1's trimmed error by 0.05 C, so the default is kept.
+
+Sample 1 at tt, its decks run again back to back on one core, shows the cost. These runs used trtol 14, and without it a sample part takes about 65 s.
+
+| Sample 1 at tt | Before | After |
+|---|---|---|
+| Blocks: 7 ops and the charge runs (5 before, 4 after) | 46310 iterations, 62 s | 37941 iterations, 48 s |
+| Further words (16 ops before, 11 after) | 10904 iterations, 18 s | 5116 iterations, 7 s |
+
+The model bench's own time for a part moves by up to a factor of two with the load on the machine. In runs by hand on a shared machine (extracted core, other cells schematic) it read 88 s for the nominal part and 77 and 79 s for samples 1 and 2 before, and 75, 56 and 52 s after (trtol 14). The figures at tt are these, after with trtol 14:
+
+| Figure (model bench, tt) | Before | After |
+|---|---|---|
+| trimmed_error_c, nominal, sample 1, sample 2 | 1.150, 1.131, 1.016 C | 1.098, 1.088, 1.016 C |
+| single_point_error_c, nominal | 0.762 C | 0.586 C |
+| noise_rms_c, nominal | 0.164 C | 0.164 C |
+| Agreement bench at tt: ratio_error_pct, code_error_counts, mu_eff_error_c | -0.0008 %, 0, -0.005 C (CI run of f252466) | -0.0008 %, 0, -0.054 C (-0.081 C with the default trtol) |
+
+Attempts not kept: KLU as the solver took a quarter off each run but failed ops at 1.62 and 1.98 V with a singular matrix at the PNPs' emitters. A dc sweep of the supply or of the word did not save time, since every point of a dc sweep is a full op in HSPICE mode.
+
+The numerical error of these runs is set by reltol, not by trtol. The nominal part's charge error at 35 C and 1.98 V reads -0.47 C with reltol 1e-3, -0.26 C with 1e-4 and -0.30 C with 1e-5 (runs by hand, 16, 30 and 59 s), and -0.44 against -0.41 C at 1.8 V with 1e-3 and 1e-4. The supply terms of the model thus carry about 0.2 C of numerical error, which stays open.
+
+**No planted fault was found that moves mu_eff against the model by about 0.3 C.** The model takes the integrator's charge from its own transistor runs, so any imbalance inside the integrator, core or OTA is in the model too and cancels in the agreement. Only the parts that a conversion has and the charge runs do not (the comparator deciding BS, the RST and CHOP line drivers, the counter) can open a gap. A comparator tail four times longer (L 16 um) moved the conversion's mu_eff by 0.01 C at tt (agreement bench's conversion, hand run), and an RST driver with a weak pull-down (L 1.5 um, and W 0.42 um with L 8 um) delayed RST's fall by 1 and 3 ns and lost 0.0% and 0.9% of the first packet (preset bench extended by two cycles, tt). Neither is near 0.3 C. The third review round withdrew the fault for this reason (R30 in doc/design_review.rst), so it is not planted, and mu_eff_agreement stays a row without a fault that shows its power to fail.
