@@ -37,7 +37,7 @@ stands in the pending list (signoff/pending) until it is.
        resolves about 0.01 C.
      - Agreement bench, row mu_eff_agreement (at most 0.3 C either way):
        the conversion's mu_eff less a model fitted at least 15 C away from
-       the corner reads -0.005, -0.013 and +0.022 C at tt, slow_cold and
+       the corner reads -0.227, -0.146 and -0.165 C at tt, slow_cold and
        fast_hot (CI). The planted 0.3 C fault was withdrawn in the third
        round (R30), so the row's power to fail is not shown by a fault.
    * - R3
@@ -145,9 +145,9 @@ stands in the pending list (signoff/pending) until it is.
        holds mu_eff to the model within a few tenths of a degree.
      - Model bench: charge runs at 0, 35 and 70 C for the nominal parts
        and at 0 and 70 C for the mismatch seeds. The
-       nominal parts' charge error moves by at most 0.12 C over
+       nominal parts' charge error moves by at most 0.24 C over
        temperature, no sign of a short transfer. Agreement bench: mu_eff
-       within 0.03 C of a model fitted away from the corner (CI).
+       within 0.23 C of a model fitted away from the corner (CI).
    * - S2
      - A part trimmed at 1.8 V and read at 1.62 V keeps its word, A and B,
        and the integrator's supply dependence (gate coupling into SUM) can
@@ -157,8 +157,8 @@ stands in the pending list (signoff/pending) until it is.
        1.62, 1.8 and 1.98 V, with the integrator's simulated supply
        dependence and a budget line.
      - Model bench: parts trimmed at 1.8 V and read at 1.62 and 1.98 V
-       read 0.98 to 1.29 C after trim over every corner and seed, within
-       0.1 C of the same parts read at 1.8 V (CI).
+       read 0.97 to 1.26 C after trim over every corner and seed, within
+       0.15 C of the same parts read at 1.8 V (CI).
    * - S3
      - The trim budget took both insertion temperatures as exact. Errors of
        0.5 C in opposite directions extrapolate to 1.2 C at 0 C.
@@ -166,8 +166,8 @@ stands in the pending list (signoff/pending) until it is.
      - Insertion accuracy of 0.4 C per insertion stated in the production
        procedure, with a budget line.
      - Model bench: 0.4 C at each insertion, opposite signs both ways
-       round, takes the error after trim from 0.12 to 0.43 C to 1.02 to
-       1.29 C over every corner and seed (CI).
+       round, takes the error after trim from 0.10 to 0.37 C to 1.00 to
+       1.26 C over every corner and seed (CI).
 
 Second round
 ------------
@@ -285,7 +285,7 @@ that the README names; the others name their run.
        change. The core bench prints the end words' shifts (trim_down and
        trim_up) at every corner and seed.
      - Core bench. The model bench trims ss and ff parts with production's
-       table of a typical part (trim/steps_tt.csv) and reads 1.09 to 1.29 C
+       table of a typical part (trim/steps_tt.csv) and reads 1.02 to 1.26 C
        after trim over the seeds (CI).
    * - C4
      - A charge bench with a 1:1 forced BS cannot see C1, walks OUT out
@@ -332,9 +332,13 @@ chop, a new trim form, the reads' noise) by hand on the netlists.
        OTA's term falls to 0.032 to 0.039 C for M from 1 to 64, and the
        total to about 0.063 C. Any pattern with equal packet counts in
        the two states cancels the offset, because every packet sees the
-       same right plate. Not built yet.
-     - Model bench, code_noise with its terms at every corner
-       (pending).
+       same right plate. Not built. The row was met instead by 250 kohm of
+       poly in the sources of the mirror loads and the gain stage, which
+       cuts their 1/f noise at the input about six times in power (code
+       noise attempt 3 in doc/failures.md).
+     - Model bench, code_noise with its terms at every corner: 0.092,
+       0.092 and 0.093 C at tt, slow_cold and fast_hot, OTA 1/f 0.070 to
+       0.072 C (CI).
    * - R25
      - The two right-plate switches leave a constant charge every cycle
        that the chop cannot see, about 0.65 C rms, with 3, 4 and 2 of 8
@@ -407,11 +411,13 @@ chop, a new trim form, the reads' noise) by hand on the netlists.
        and the comparator, and its mismatch samples run charge transients
        at 0 and 70 C only. The agreement bench builds only its corner's
        supply runs.
-     - CI wall time on a clean clone, and `make conversion`.
+     - CI on a clean clone of 03ae9ca took 1117 s, and the tt conversion's
+       transient 423 s of it.
    * - R32
      - `make conversion` at tt prints 32.4 C for a die at 27 C, because the
        conversion bench converts with the first circuit's A and B.
      - the product's first figure wrong for a new user
-     - One nominal line, taken from production's table at word 32. Not
-       built yet.
-     - `make conversion` on a fresh clone (open).
+     - One nominal line, typed out by benches/nominal_line.py from
+       production's table at word 32 for the conversion and charge
+       benches.
+     - The tt conversion reads 26.8 C for the die at 27 C (CI).

@@ -45,25 +45,25 @@ Beside the circuit sit the parts that make it a product:
 
 ## Results
 
-The figures below come from `make test` in the CI run of 2026-12-26 on a fresh clone of commit f252466 with an empty HOME, which exited 0 in 2628 s on 8 cores: SIGNOFF PASS for the drawn core (signoff/core.toml, its planted layout fault caught by LVS) and SIGNOFF OPEN for the macro (signoff/thermometer.toml, 28 of 33 rows met, every failure listed in signoff/pending, and the three planted faults in the OTA, the integrator and the counter caught). The table is typed out by doc/results.py from that run's values and report. Nominal figures stand alone and ranges are over the fixed mismatch seeds. The core is the extracted layout in every bench that holds it, and the other cells are schematics. The model rows (trimmed_error, single_point_error, code_noise) come from the model fitted to those simulations, the agreement rows compare it with the transistors, and the logic and flow rows come from Icarus and OpenROAD. signoff labels every row of a configuration of kind models "schematic" in its own table, the extracted core's rows too.
+The figures below come from `make test` in the CI run of 2026-12-26 on a fresh clone of commit 03ae9ca with an empty HOME, which exited 0 in 1117 s on 8 cores: SIGNOFF PASS for the drawn core (signoff/core.toml, its planted layout fault caught by LVS) and SIGNOFF OPEN for the macro (signoff/thermometer.toml, 29 of 33 rows met, every failure listed in signoff/pending, and the three planted faults in the OTA, the integrator and the counter caught). The table is typed out by doc/results.py from that run's values and report. Nominal figures stand alone and ranges are over the fixed mismatch seeds. The core is the extracted layout in every bench that holds it, and the other cells are schematics. The model rows (trimmed_error, single_point_error, code_noise) come from the model fitted to those simulations, the agreement rows compare it with the transistors, and the logic and flow rows come from Icarus and OpenROAD. signoff labels every row of a configuration of kind models "schematic" in its own table, the extracted core's rows too.
 
 | row | limit | unit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| trimmed_error | at most 2 | C | 1.15 | 1.122 | 1.125 | met |
-| trimmed_error_mismatch | at most 2 | C | 1.016 to 1.157 (8 seeds) | 1.091 to 1.263 (8 seeds) | 1.118 to 1.289 (8 seeds) | met |
-| trimmed_error_stretch | at most 1 (stretch) | C | 1.15 | 1.122 | 1.125 | printed (stretch) |
-| single_point_error | at most 3 (stretch) | C | 0.7621 | 0.5949 | 0.7116 | printed (stretch) |
-| code_noise | at most 0.1 | C rms | 0.1643 | 0.1653 | 0.1631 | open (signoff/pending) |
+| trimmed_error | at most 2 | C | 1 | 1.133 | 1.055 | met |
+| trimmed_error_mismatch | at most 2 | C | 1.026 to 1.187 (8 seeds) | 1.023 to 1.169 (8 seeds) | 1.054 to 1.262 (8 seeds) | met |
+| trimmed_error_stretch | at most 1 (stretch) | C | 1 | 1.133 | 1.055 | printed (stretch) |
+| single_point_error | at most 3 (stretch) | C | 0.6182 | 0.6871 | 0.5885 | printed (stretch) |
+| code_noise | at most 0.1 | C rms | 0.09238 | 0.09176 | 0.09301 | met |
 | trim_down | at least 5 | C | 5.704 | 5.547 | 6.283 | met |
 | trim_up | at least 5 | C | 5.49 | 5.283 | 6.101 | met |
 | trim_step | at most 0.25 | C | 0.1999 | 0.2021 | 0.2141 | met |
 | supply_sensitivity | at most 0.5 | C/V | 0.05198 | 0.1056 | 0.0609 | met |
-| supply_current | at most 20 | uA | 8.562 |  |  | met |
-| function_typical | -2 to 2 | counts | -0.04336 |  |  | met |
-| function | -2 to 2 | counts | -0.04336 | -0.3297 | -0.1678 | met |
-| ota_stability | at least 60 | deg | 69.97 | 72.59 | 67.25 | met |
+| supply_current | at most 20 | uA | 8.561 |  |  | met |
+| function_typical | -2 to 2 | counts | -0.04434 |  |  | met |
+| function | -2 to 2 | counts | -0.04434 | -0.3351 | -0.1675 | met |
+| ota_stability | at least 60 | deg | 73.09 | 74.61 | 69.72 | met |
 | bias_startup | at most 20 | us | 4.032 | 4.498 | 3.505 | met |
-| ratio_agreement | -0.2 to 0.2 | % | -0.0008027 | 0.001759 | -0.001306 | met |
+| ratio_agreement | -0.2 to 0.2 | % | -0.0008032 | 0.00176 | -0.001306 | met |
 | code_agreement | -1 to 1 | counts | 0 | 0 | 0 | met |
 | logic_bench | at most 0 | checks | 0 |  |  | met |
 | logic_reset | at most 0 | outputs | 0 |  |  | met |
@@ -76,14 +76,14 @@ The figures below come from `make test` in the CI run of 2026-12-26 on a fresh c
 | trim_down_mismatch | at least 5 | C | 5.667 to 5.814 (8 seeds) | 5.493 to 5.632 (8 seeds) | 6.254 to 6.418 (8 seeds) | met |
 | trim_up_mismatch | at least 5 | C | 5.438 to 5.718 (8 seeds) | 5.205 to 5.53 (8 seeds) | 6.036 to 6.317 (8 seeds) | met |
 | bias_startup_mismatch | at most 20 | us | 3.899 to 4.417 (8 seeds) | 4.348 to 4.843 (8 seeds) | 3.385 to 3.809 (8 seeds) | met |
-| ota_stability_mismatch | at least 60 | deg | 62.42 to 70.99 (8 seeds) | 61.42 to 72.39 (8 seeds) | 60.91 to 69.82 (8 seeds) | met |
-| charge_error | -1 to 1 | C | -1.916 to 0.4058 (8 seeds) | -2.074 to -0.06335 (8 seeds) | -1.795 to 0.6727 (8 seeds) | open (signoff/pending) |
-| chop_residue | at most 0.2 (sigma) | counts | sigma 9.561 | sigma 8.62 | sigma 10.1 | open (signoff/pending) |
-| emitter_settling | at most 10 | uV | 19.5 | 36.6 | 6.2 | open (signoff/pending) |
+| ota_stability_mismatch | at least 60 | deg | 63.84 to 77.37 (8 seeds) | 65.36 to 75.4 (8 seeds) | 61.9 to 73.4 (8 seeds) | met |
+| charge_error | -1 to 1 | C | -1.148 to 0.5199 (8 seeds) | -0.9199 to 0.4109 (8 seeds) | -1.225 to 0.6694 (8 seeds) | open (signoff/pending) |
+| chop_residue | at most 0.2 (sigma) | counts | sigma 8.288 | sigma 6.971 | sigma 9.547 | open (signoff/pending) |
+| emitter_settling | at most 10 | uV | 27.4 | 36.7 | 6.1 | open (signoff/pending) |
 | macro_current_word63 | at most 20 | uA | 16.68 |  |  | met |
-| macro_current_word0 | at most 20 | uA | 8.899 |  |  | met |
+| macro_current_word0 | at most 20 | uA | 8.894 |  |  | met |
 | preset_first_decision | at least 1 |  | 1 to 1 (4 seeds) | 1 to 1 (4 seeds) | 1 to 1 (4 seeds) | met |
-| mu_eff_agreement | -0.3 to 0.3 | C | -0.004709 | -0.01322 | 0.02167 | met |
+| mu_eff_agreement | -0.3 to 0.3 | C | -0.2269 | -0.1464 | -0.1653 | met |
 
 The core's own configuration (signoff/core.toml) holds the supply row on the extracted core alone, reads an area of 22037 um2, and passes DRC in KLayout and Magic and LVS in netgen:
 
@@ -91,7 +91,7 @@ The core's own configuration (signoff/core.toml) holds the supply row on the ext
 |---|---|---|---|---|---|---|
 | supply_sensitivity | at most 0.5 | C/V | 0.05198 | 0.1056 | 0.0609 | met |
 
-The CI run took 44 minutes against the 30 that CI aims at. In that run signoff started the model bench's 27 runs first (about 215 s each on a full machine), as the model's rows come first in the specification, and the six 128-cycle conversions (about 1300 s each) 12 minutes in, and the three planted faults then took 274 s. doc/datasheet.md has the other figures of the same run, doc/crossings.md the crossed corners, and doc/failures.md each recorded attempt.
+The CI run took 1117 s. Within it signoff judged the macro's rows in 848 s, in which each of the six 128-cycle conversions (three of the conversion bench, three of the agreement bench) took 396 to 446 s of ngspice on a full machine, and the planted faults after them in 202 s. doc/datasheet.md has the other figures of the same run, doc/crossings.md the crossed corners, and doc/failures.md each recorded attempt.
 
 ## Two commands
 
@@ -100,7 +100,7 @@ On a fresh machine of the project's kind (Debian with ngspice 45, Icarus Verilog
     make conversion     # a 128-cycle conversion at tt: prints CODE and the reading
     make test           # unit tests, the size check and signoff run on every configuration
 
-Both install what they need first (scripts/setup: Debian and PyPI packages, and a check for ngspice, Icarus, OpenROAD, Yosys, signoff, the kit and the OpenROAD flow scripts) and build the gm/ID tables, the layout and the counter from source. A conversion took about 21 minutes in the CI run above on a full machine.
+Both install what they need first (scripts/setup: Debian and PyPI packages, and a check for ngspice, Icarus, OpenROAD, Yosys, signoff, the kit and the OpenROAD flow scripts) and build the gm/ID tables, the layout and the counter from source. The conversion's transient took 423 s at tt in the CI run above, on a full machine, and it reads 26.8 C for the die at 27 C.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in the list of open items, signoff/pending, which CI prints after every run.
 

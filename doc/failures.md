@@ -118,7 +118,7 @@ With gm/ID 10 and L 8 um the model bench meets the row, at 0.090, 0.089 and 0.09
 | slow_cold | 0.092 | 0.025 | 0.070 | +0.15 (-0.80) | 1.37 (1.12) |
 | fast_hot | 0.093 | 0.027 | 0.072 | -0.45 (-0.37) | 1.04 (1.13) |
 
-The OTA bench (signoff sim runs, schematic) reads 73.1, 74.6 and 69.7 degrees at tt, slow_cold and fast_hot, and 63.8, 65.4 and 61.9 degrees at the worst of 8 seeds. The current is unchanged. The PH2 configurations cross at 0.91 to 0.94 of their old frequency (3.18, 2.62 and 3.92 MHz) with 82 to 86 degrees (96 to 99 before), and the DC gain at VCM fell to 72.7, 74.1 and 70.1 dB (75.8, 73.7 and 78.0 before), down to 65.8 dB over the seeds at fast_hot. PH2 settling is the open cost. From the OTA bench's figures alone, a crossing 6 to 9% lower leaves a linear settling error 2 to 3 times as large at the end of PH2. The bypass capacitor also makes a slow tail that those figures do not show. In a hand run of the model's charge deck at slow_cold (35 C) SUM still moves by 400 to 500 uV in the last 100 ns of PH2, and the two branches end 160 uV apart instead of 66 uV, which we take to be the source of the shift in the model's charge error. A larger bypass capacitor made the tail worse (22 um a side: +1.6 C at tt) and a smaller one cost the margin. The preset bench still reads a one at all four seeds at tt. At the crossed corners the OTA bench reads 76.5, 68.2, 77.3 and 60.6 degrees at ss_hot, ff_cold_low_supply, ff_hot_high_rc and ss_cold_low_rc (73.5, 67.2, 73.6 and 65.9 before), so ss_cold_low_rc is left with almost no margin. The charge bench has not been run on this OTA, nor the conversion and settling benches.
+The OTA bench (signoff sim runs, schematic) reads 73.1, 74.6 and 69.7 degrees at tt, slow_cold and fast_hot, and 63.8, 65.4 and 61.9 degrees at the worst of 8 seeds. The current is unchanged. The PH2 configurations cross at 0.91 to 0.94 of their old frequency (3.18, 2.62 and 3.92 MHz) with 82 to 86 degrees (96 to 99 before), and the DC gain at VCM fell to 72.7, 74.1 and 70.1 dB (75.8, 73.7 and 78.0 before), down to 65.8 dB over the seeds at fast_hot. PH2 settling is the open cost. From the OTA bench's figures alone, a crossing 6 to 9% lower leaves a linear settling error 2 to 3 times as large at the end of PH2. The bypass capacitor also makes a slow tail that those figures do not show. In a hand run of the model's charge deck at slow_cold (35 C) SUM still moves by 400 to 500 uV in the last 100 ns of PH2, and the two branches end 160 uV apart instead of 66 uV, which we take to be the source of the shift in the model's charge error. A larger bypass capacitor made the tail worse (22 um a side: +1.6 C at tt) and a smaller one cost the margin. The preset bench still reads a one at all four seeds at tt. At the crossed corners the OTA bench reads 76.5, 68.2, 77.3 and 60.6 degrees at ss_hot, ff_cold_low_supply, ff_hot_high_rc and ss_cold_low_rc (73.5, 67.2, 73.6 and 65.9 before), so ss_cold_low_rc is left with almost no margin. The runs above used the model's earlier charge runs, which read one branch. In the CI run of 03ae9ca, with both branches read, the model read code noise of 0.092, 0.092 and 0.093 C and an error after trim of 1.00, 1.13 and 1.05 C at the nominal parts (1.02 to 1.26 C over the seeds). The charge bench read -1.15 to +0.52, -0.92 to +0.41 and -1.23 to +0.67 C over the seeds (in degrees of production's nominal line), the conversions met the function row, and mu_eff_agreement read -0.23, -0.15 and -0.17 C. The emitter settling at tt moved from 19.5 to 27.4 uV with the core unchanged, and the cause was not traced.
 
 The model's weighting also gives the 1/f term of the old OTA with a chop more often than once a conversion: 0.054 C for a swap every 512 cycles, 0.021 C every 64 and 0.011 C every 16 (hand computation on the tt noise run, without the residue of each swap).
 
