@@ -13,11 +13,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from charge_stream import bitstream, pwl  # noqa: E402
 
+from . import core  # noqa: E402
+from .core import ALPHA  # noqa: E402
+
 PERIOD = 1e-6
 HALF = 3                       # cycles in each chop state of a charge run, the first not read
 STREAM_RATIO = 0.52            # 1, 0, 1, 0, 1, 0: each state reads a packet of either branch
 NOMINAL_VDD = 1.8
-ALPHA = 12
 UNITS_ON_PLATE = 13            # Cu and alpha Cu share the right plate
 CINT_UNITS = 8
 
@@ -50,7 +52,7 @@ class OperatingPoint:
 
     @property
     def ratio(self):
-        return ALPHA * self.dvbe / (self.vea + ALPHA * self.dvbe)
+        return core.ratio(self.vea, self.dvbe)
 
 
 @dataclass
