@@ -49,9 +49,12 @@ XCC comp VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 
 * start-up
 * MSP is on only while VBN is low and the mirror gate is high, so it draws leakage once running.
+* A returning supply lifts the start node through CKICK, so charge that an outage leaves
+* on VBN cannot hold MSN on and the kick off. Only a running VBN ends the kick quickly.
 XMS1 pgate start VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ size w=0.42 l=1 | pulls the mirror gate down
 XMSP start VBN pgate VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ size w=0.42 l=4 | senses the zero-current state
 XMSN start VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ size w=0.42 l=2 | releases start-up
+XCKICK start VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * wire loads
 CW1 VBN VSS 10f $ wire estimate

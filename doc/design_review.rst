@@ -421,3 +421,24 @@ chop, a new trim form, the reads' noise) by hand on the netlists.
        production's table at word 32 for the conversion and charge
        benches.
      - The tt conversion reads 26.8 C for the die at 27 C (CI).
+
+Later findings
+--------------
+
+Faults found in the running design after the third round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - After a 20 us outage at 0 V, VBN kept 0.33 to 0.40 V and held the
+       start-up released. The bias stayed off over 60 us.
+     - blocks function
+     - Start node kicked from VDD by a MIM capacitor.
+     - Bias bench's outage run.

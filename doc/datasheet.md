@@ -145,7 +145,7 @@ Figures from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-26 
 | dVBE at DC, against (kT/q) ln 8 | 54.43 / 53.78 | 49.54 / 48.95 | 62.25 / 61.49 | mV |
 | core current at words 0, 32, 63 | 1.97, 4.16, 9.77 | 1.57, 3.62, 9.61 | 2.65, 5.11, 10.70 | uA |
 | OTA worst phase margin, both chop states | 73.1 (63.8 to 77.4) | 74.6 (65.4 to 75.4) | 69.7 (61.9 to 73.4) | deg |
-| bias start-up | 4.03 (3.90 to 4.42) | 4.50 (4.35 to 4.84) | 3.51 (3.39 to 3.81) | us |
+| bias start-up, worst of the three supply runs (see Start-up) | 3.97 (3.83 to 4.33) | 4.39 (4.26 to 4.77) | 3.47 (3.37 to 3.76) | us |
 | charge error of the chopped mean against the core's DC ratio (limit 1) | -1.15 to +0.52 | -0.92 to +0.41 | -1.23 to +0.67 | C |
 | spread of the chopped mean (limit 0.2) | 8.29 | 6.97 | 9.55 | counts at 8192 cycles |
 | emitter settling at word 0 (limit 10) | 27.4 | 36.7 | 6.1 | uV |
@@ -177,6 +177,20 @@ The supply current of the macro is the analog loop's (bias, core, phases, integr
 | 63 | 14.14 uA | 16.68 uA | charge bench, average over its cycles |
 
 The conversion at word 32 reads 7.48 uA at slow_cold and 10.54 uA at fast_hot for the analog loop. The specification's 20 uA holds at every word at tt.
+
+## Start-up
+
+The bias is a beta multiplier, so it has a second state with no current, and its start-up pulls the mirror gate down until VBN rises. The start node also hangs on a 10 by 10 um MIM capacitor to VDD, so every rising supply kicks it, whatever charge an earlier supply left on VBN. The bias bench (benches/bias.sp) runs the bias with the extracted core and a VBN and VCM load three ways, each through 10 ohm of supply resistance: a 1 us ramp from 0 V, a 100 us ramp from 0 V, and a 1 us ramp followed 30 us later by an outage (1 us down to 0 V, 20 us at 0 V, 1 us back). Each time is measured from the end of the last ramp to the last moment the bias current is outside 2% of its running value. A bias still outside the band at the end of the outage run reads the 60 us to the end as a lower bound.
+
+| run | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 1 us ramp | 3.96 (3.83 to 4.33) | 4.39 (4.26 to 4.76) | 3.47 (3.37 to 3.75) |
+| 100 us ramp | settled 28.6 us before its end | 17.7 us before | 37.5 us before |
+| return after the outage | 3.97 (3.79 to 4.31) | 4.34 (4.18 to 4.77) | 3.43 (3.32 to 3.76) |
+
+Times in us, nominal part with the range over the 8 fixed mismatch seeds, from `signoff sim signoff/thermometer.toml bias --corner C --samples 8` on 2026-12-26, with the bias of cells/bias.spice as a schematic and the core extracted. The return after the outage reads 4.24, 3.73, 4.70 and 3.24 us at the crossed cases ss_hot, ff_cold_low_supply, ff_hot_high_rc and ss_cold_low_rc (`signoff sim benches/crossings.toml bias`, nominal).
+
+Outside the bench we also ran the bias bench's circuit by hand with outages of 0.5, 2, 5, 20 and 200 us down to 0, 0.3 and 0.6 V, at tt, slow_cold, fast_hot and ff at 0 C and 1.62 V. Every case came back within 4.41 us of the return, and so did returns with 30, 100 and 300 us ramps. The whole sensor (every cell, the extracted core, word 32, CLK at 1 MHz through 1 kohm, RST held high through the driver cell, CHOP low) was run once at each corner with the same 20 us outage. Its emitters were back within 1 mV of their values before the outage by the fifth clock cycle after the return (4.45 us, sampled 0.45 us into each cycle) at tt, slow_cold and fast_hot.
 
 ## Layout
 

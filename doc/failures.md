@@ -16,6 +16,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The VCM follower rang.** Uncompensated, its output impedance peaked at 470 kohm at 12 MHz. A 3.2 pF compensation capacitor slewed and left 2 to 4 mV at the end of a phase. A 15 x 15 um MIM capacitor with a 100 kohm series resistor settles the plate charge within 0.11 mV in 480 ns for loads of 0.1 to 0.4 pF.
 
+**The bias stayed off after a short supply outage.** With the supply down to 0 V for 20 us and back in 1 us, the bias bench read 60 us or more from the return to the end of its run at tt and slow_cold (7.4 us at fast_hot), against 20 us. MSN, which releases the start-up, is gated by VBN, and only the subthreshold current of the diode XM1 drains VBN while VDD is at 0 V, so VBN still held 0.33 V (tt) and 0.40 V (slow_cold) when the supply came back, and the return lifted it further. MSN then held the start node at 0.3 to 0.5 V, too low for MS1 to pull the mirror gate down, and the multiplier sat near its zero-current state until VBN leaked away. The bench's ramps had always started with every node at 0 V, so it could not show this until it got an outage run. We tried three fixes before the one that stands (hand runs of the bias bench's circuit with the extracted core, outages of 0.5 to 200 us down to 0, 0.3 and 0.6 V):
+
+- A low-threshold PMOS (pfet_01v8_lvt, W 4 um, L 0.35 um, gate and well at VDD) from VBN to VSS, which drains VBN whenever VDD falls below it. The 20 us outage came back in 3.4 to 4.6 us at the three corners and over the seeds, but outages of 0.5 to 5 us still failed at slow_cold, and at ff, 0 C, 1.62 V after 0.5 us. The mirror gate is the second node the start-up senses. It is pulled 0.3 to 0.5 V below ground as the supply falls, loses charge to the junctions there, and comes back only 0.35 V below VDD, so MSP's drive over VBN stays under its threshold.
+- A native NMOS (nfet_03v3_nvt) from VBN to VDD with its gate at VSS, on at zero gate drive. It drained VBN to 0 V during the outage, but it also charged VBN from VDD during every ramp, and the slow 100 us ramp at tt then settled 14.4 us after its end instead of within it.
+- A stronger MSP (L 1 um) against a weaker release (two W 0.42 um, L 20 um in series), with and without the drain above. Outages of 0.5 to 2 us still failed at ff, 0 C, 1.62 V.
+
+The start node now has a 10 by 10 um MIM capacitor (CKICK) to VDD. A returning supply lifts it to most of the supply, whatever VBN holds, so MS1 pulls the mirror gate down at once, and the capacitor holds the kick until a running VBN turns MSN hard on. Every outage length and depth of the hand runs came back within 4.4 us at tt, slow_cold, fast_hot and ff at 0 C and 1.62 V, and so did returns with 30, 100 and 300 us ramps. The bias bench's own figures are in the datasheet.
+
 ## Core
 
 **trim_up missed at slow_cold (4.57 C, then 4.99 C).** A and B of the complementary array were first chosen from ideal ln I steps, but the reading shift per unit of ln I is about 17% smaller going up, because dVBE grows at high current in QB. Moving to A = 87 and B = 37 gives 5.13 C at slow_cold.
