@@ -38,34 +38,44 @@ def limit_text(row):
 
 
 def read_values(path):
-    """Values by row and corner: the nominal figure and the mismatch samples apart."""
-    values = defaultdict(lambda: defaultdict(lambda: {"nominal": None, "samples": [], "sigma": None}))
+    """Values by row and corner: the nominal figures and the mismatch samples apart.
+
+    A row with conditions (at = {...}) has one nominal figure and one set of samples
+    for each of them, so both are kept as lists."""
+    values = defaultdict(lambda: defaultdict(
+        lambda: {"nominal": [], "samples": [], "sigma": None, "conditions": set()}))
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             where = record["where"].replace(",", " ").split()
             corner = where[0]
             entry = values[record["row"]][corner]
             number = float(record["value"])
-            if where[1:2] == ["sigma"]:
+            entry["conditions"].add(" ".join(word for word in where[1:] if "=" in word))
+            if "sigma" in where[1:]:
                 entry["sigma"] = number
-            elif where[1:2] == ["sample"]:
+            elif "sample" in where[1:]:
                 entry["samples"].append(number)
             else:
-                entry["nominal"] = number
+                entry["nominal"].append(number)
     return values
 
 
-def cell(entry):
+def cell(entry, row):
     if entry is None:
         return ""
+    worst = max if "max" in row else min
     text = []
-    if entry["nominal"] is not None:
-        text.append(f"{entry['nominal']:.4g}")
+    if entry["nominal"]:
+        text.append(f"{worst(entry['nominal']):.4g}")
     if entry["sigma"] is not None:
         text.append(f"sigma {entry['sigma']:.4g}")
     if entry["samples"]:
         low, high = min(entry["samples"]), max(entry["samples"])
-        text.append(f"{low:.4g} to {high:.4g} ({len(entry['samples'])} seeds)")
+        seeds = len(entry["samples"]) // len(entry["conditions"])
+        text.append(f"{low:.4g} to {high:.4g} ({seeds} seeds)")
+    conditions = sorted(entry["conditions"] - {""})
+    if conditions:
+        text.append("worst of " + ", ".join(conditions) if len(conditions) > 1 else conditions[0])
     return ", ".join(text)
 
 
@@ -88,7 +98,7 @@ def table(config, spec_folder):
     for row in rows_of(config):
         name = row["name"]
         found = values.get(name, {})
-        corners = [cell(found.get(corner)) for corner in CORNERS]
+        corners = [cell(found.get(corner), row) for corner in CORNERS]
         status = status_text(items.get(name))
         if row.get("stretch"):
             status = "printed (stretch)"
