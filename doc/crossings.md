@@ -13,7 +13,7 @@ Figures from `make crossings` on 2026-12-25, with the trim array of attempt 4 (t
 
 | bench and figure | limit | ss_hot | ff_cold_low_supply | ff_hot_high_rc | ss_cold_low_rc |
 |---|---|---|---|---|---|
-| bias: start-up, us | at most 20 | 4.29 | 3.86 | 4.69 | 3.45 |
+| bias: start-up, worst of the three supply runs, us | at most 20 | 4.28 | 3.77 | 4.70 | 3.34 |
 | core: trim_down, C | at least 5 | 6.61 | 5.00 | 6.41 | 5.37 |
 | core: trim_up, C | at least 5 | 6.39 | 4.79 (missed) | 6.26 | 5.03 |
 | core: trim_step, C | at most 0.25 | 0.2269 | 0.1774 | 0.2215 | 0.1953 |
@@ -22,6 +22,6 @@ Figures from `make crossings` on 2026-12-25, with the trim array of attempt 4 (t
 | settling: emitter error at word 0, uV | at most 10 | 17.5 (missed) | 14.1 (missed) | 22.6 (missed) | 8.5 |
 | preset: first decision after reset | 1 | 1 | 1 | 1 | 1 |
 
-The OTA's row comes from the OTA with degenerated mirror loads (code noise attempt 3 in doc/failures.md), run on 2026-12-26 with `signoff sim benches/crossings.toml ota --corner CASE --samples 0` at each case. The OTA before that change read 73.5, 67.2, 73.6 and 65.9 deg. The preset row was not run again with the new OTA at the crossed cases.
+The bias row comes from the bench with its outage run and the start-up capacitor, run on 2026-12-26 with `signoff sim benches/crossings.toml bias --corner CASE --samples 0`. The OTA's row comes from the OTA with degenerated mirror loads (code noise attempt 3 in doc/failures.md), run on 2026-12-26 with `signoff sim benches/crossings.toml ota --corner CASE --samples 0` at each case. The OTA before that change read 73.5, 67.2, 73.6 and 65.9 deg. The preset row was not run again with the new OTA at the crossed cases.
 
 Every block works at every case, and two rows miss. The trim range is narrowest with fast devices in the cold, where trim_up reads 4.79 C and trim_down 5.00 C. The array of attempt 3 read 4.98 and 5.16 C there (core bench, same case), so that case missed before attempt 4 as well, by less. The emitter settling misses at three cases, for the reason given at slow_cold in doc/failures.md: VEA's tail after a packet and the shift of the unit gate. Both stand in signoff/pending.
