@@ -442,3 +442,9 @@ Faults found in the running design after the third round.
      - blocks function
      - Start node kicked from VDD by a MIM capacitor.
      - Bias bench's outage run.
+   * - R34
+     - At ff and 0 C trim_up reads 4.78 C (4.45 C at a seed). The short
+       fixed device gives ff 12% less ratio than ss.
+     - blocks trim range
+     - Long fixed devices, three attempts, none kept.
+     - Cold range rows (open).

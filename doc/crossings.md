@@ -24,4 +24,4 @@ Figures from `make crossings` on 2026-12-25, with the trim array of attempt 4 (t
 
 The bias row comes from the bench with its outage run and the start-up capacitor, run on 2026-12-26 with `signoff sim benches/crossings.toml bias --corner CASE --samples 0`. The OTA's row comes from the OTA with degenerated mirror loads (code noise attempt 3 in doc/failures.md), run on 2026-12-26 with `signoff sim benches/crossings.toml ota --corner CASE --samples 0` at each case. The OTA before that change read 73.5, 67.2, 73.6 and 65.9 deg. The preset row was not run again with the new OTA at the crossed cases.
 
-Every block works at every case, and two rows miss. The trim range is narrowest with fast devices in the cold, where trim_up reads 4.79 C and trim_down 5.00 C. The array of attempt 3 read 4.98 and 5.16 C there (core bench, same case), so that case missed before attempt 4 as well, by less. The emitter settling misses at three cases, for the reason given at slow_cold in doc/failures.md: VEA's tail after a packet and the shift of the unit gate. Both stand in signoff/pending.
+Every block works at every case, and two rows miss. The trim range is narrowest with fast devices in the cold, where trim_up reads 4.79 C and trim_down 5.00 C. The array of attempt 3 read 4.98 and 5.16 C there (core bench, same case), so that case missed before attempt 4 as well, by less. CI now judges the array in that case itself, at ff with low R and C and 0 C at 1.62 and 1.98 V, nominal and over the 8 seeds, and at tt and 0 C over the 8 seeds (the rows *_fast_cold and *_typical_cold_mismatch of signoff/thermometer.toml). Over the seeds trim_up reads 4.45 to 5.13 C at ff and 4.74 to 5.33 C at tt, and trim_step at most 0.230 and 0.243 C. The cause is the short fixed device of the array, and three attempts with long fixed devices are recorded in doc/failures.md. The emitter settling misses at three cases, for the reason given at slow_cold in doc/failures.md: VEA's tail after a packet and the shift of the unit gate. Both stand in signoff/pending.

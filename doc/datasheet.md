@@ -153,6 +153,18 @@ Figures from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-26 
 
 The trim figures are reading shifts at DC, converted with each part's own slope of mu at word 32. trim_step over the seeds misses on one seed at tt and three at fast_hot, each at a carry (words 7 to 8 or 15 to 16). The charge error is the ratio delivered as charge, averaged over the two chop states, less the core's DC ratio, converted with production's nominal line (A = 614.66 C), which is 3.3% below the first circuit's 635.5 C that earlier runs used. It misses at seeds 6 and 7 at tt and at fast_hot. Its spread comes from the threshold mismatch of the two right-plate switches, a constant charge every cycle that the two-point trim's offset takes up but that the chop cannot cancel (doc/failures.md). The emitter settling misses at slow_cold and tt, where QA's emitter has not recovered from the last packet when it is sampled (doc/failures.md). At tt it read 19.5 uV with the OTA before its mirror loads were degenerated, and the core did not change. The cause of that move was not traced.
 
+The range is narrowest with fast devices in the cold, and there the array falls short of the specification's 5 C either way. The rows of these cases are open in signoff/pending, and doc/failures.md records three attempts to widen the range there.
+
+| case (0 C, extracted core) | trim_down | trim_up | trim_step |
+|---|---|---|---|
+| ff, low R and C, 1.62 V | 5.003 | 4.786 (short) | 0.177 |
+| ff, low R and C, 1.98 V | 4.992 (short) | 4.784 (short) | 0.177 |
+| ff, low R and C, both supplies, 8 seeds each | 4.78 to 5.20 (9 of 16 short) | 4.45 to 5.13 (14 of 16 short) | 0.179 to 0.230 |
+| tt, 1.8 V | 5.254 | 5.023 | 0.189 |
+| tt, 1.8 V, 8 seeds | 5.05 to 5.47 | 4.74 to 5.33 (3 of 8 short) | 0.191 to 0.243 |
+
+Figures in C from `signoff sim signoff/thermometer.toml core --corner fast_hot --at temp=0 --at vdd=1.62,1.98 --samples 8` and `--corner tt --at temp=0 --samples 8` on 2026-12-26, with the array of attempt 4. In every case run the array covers at least 4.45 C up and 4.78 C down from word 32.
+
 ## Conversions at the end words
 
 A part trimmed to word 0 or 63 is an ordinary part, so the whole loop was also run at the end words at slow_cold and fast_hot (`signoff sim signoff/thermometer.toml conversion --corner C --at word=W --samples 0`, extracted core, commit e44780d, outside CI, with the OTA before its mirror loads were degenerated and the bench's earlier time steps; not run again since). mu_eff is the residue-corrected ratio of the conversion and the DC ratio comes from the core bench of the same design. Their difference is the charge error of the nominal part, converted with the corner's slope of mu.
@@ -212,4 +224,4 @@ Every MOS device carries a sizing target beside it (gm/ID with a drain current o
 
 ## Open items
 
-Every row of the specification is met at the three corners except the project's rows on the trim step over mismatch, the charge error and its spread over the seeds, and the emitter settling, and trim_up and the emitter settling at some crossed corners. signoff/pending gives each with its best figure, and doc/failures.md each attempt. The third design review found that the error after trim does not yet count the noise of the trim's two reads or the large trim words' gain, and that the counter takes its length without registering it (R26 to R29 in doc/design_review.rst). Those changes are not built yet.
+Every row of the specification is met at the three corners except the project's rows on the trim step over mismatch, the charge error and its spread over the seeds, and the emitter settling. The trim range misses with fast devices at 0 C and over the seeds at tt and 0 C, and the emitter settling at some crossed corners. signoff/pending gives each with its best figure, and doc/failures.md each attempt. The third design review found that the error after trim does not yet count the noise of the trim's two reads or the large trim words' gain, and that the counter takes its length without registering it (R26 to R29 in doc/design_review.rst). Those changes are not built yet.

@@ -88,6 +88,24 @@ Lengthening PH1 (the first settling attempt) does not help alone, because PH2 th
 
 **More unit current mends the settling but costs trim_up (settling attempts 2 and 3).** The tail of VEA is set by QA's own current, so we raised the unit sources' share of the array current and decoupled ugate to VDD with MIM capacitors. Hand runs of the slow_cold settling deck on the array of attempt 4 showed that neither part works alone: 4 pF on ugate with the 3:2 turnaround read 33.4 uV, and a 3:3 turnaround (1.5 times the current) without the capacitor 40.6 uV. A 3:3 turnaround with 4 pF read 3.1 uV, but it took trim_up at slow_cold from 5.28 to 5.07 C on the nominal part, because QB runs further into high injection at the top words. A 5:4 turnaround (1.2 times the current) with two MIM capacitors of 26 by 26 um (about 2.7 pF) met the row at every corner (8.3, 2.3 and 1.9 uV at slow_cold, tt and fast_hot) and kept the nominal trim_up at 5.20 C, but over the mismatch seeds at slow_cold 3 of the first 5 read trim_up of 4.82 to 4.95 C. The same array with the capacitors and the 3:2 turnaround read a lowest trim_up of 5.17 C over all 8 seeds, so the loss comes with the current (signoff sim runs, extracted core, 2026-12-25). Neither change is kept. A fix needs a faster VEA without more current in QB, for example less plate capacitance switched onto VEA or a larger QB.
 
+**trim_down and trim_up miss with fast devices in the cold (three range attempts, none kept).** The project rows at ff with low R and C and 0 C read trim_up 4.784 C at 1.98 V and 4.786 C at 1.62 V, trim_down 4.992 and 5.003 C, and over the 8 seeds at both supplies trim_up 4.45 to 5.13 C and trim_down 4.78 to 5.20 C. At tt and 0 C trim_up reads 4.74 to 5.33 C over the seeds (core bench, extracted core, `signoff sim signoff/thermometer.toml core --corner fast_hot --at temp=0 --at vdd=1.62,1.98 --samples 8` and the same at tt). DC sweeps of the two array devices at the array gate (tt, ss and ff at 0, 27 and 70 C) found the cause in the fixed device. At L 0.95 um its threshold follows the poly length, so at 0 C the switched-to-fixed current ratio is 12% lower at ff than at ss:
+
+| fixed device (W x L, um) | ratio at ff over ratio at ss, 0 C | ratio at ff and 70 C over ss and 0 C |
+|---|---|---|
+| 2.34 x 0.95 (in the design) | 0.880 | 0.665 |
+| 5 x 2.5 | 0.969 | 0.704 |
+| 5 x 4 | 0.986 | 0.715 |
+
+The switched unit cannot follow it to a longer length, because the temperature shaping exists only near L 4 um (at L 5 and 6 um the ratio from ss and 0 C to ff and 70 C becomes 0.85 and 0.96). Over the seeds the range also tracks the bias current (the same high-current seed is the worst in every run), the headroom of the unit sources and of the output cascode XMC2 at word 63 and 1.62 V, and QB's high injection at word 63. All three attempts use long fixed devices (W 5.08 um, L 2.5 um) and three switched devices (W 0.72 um, L 4 um) in each LSB, 189 in all, so that a carry's spread against the LSB is smaller. Figures are from the extracted core:
+
+| attempt | change | result |
+|---|---|---|
+| 1 | 54 diode-side and 84 output-side fixed devices, 3:2 NMOS turnaround | ff, 0 C: trim_up 5.08 C nominal at both supplies. slow_cold seeds: trim_up 4.82 C (seed 7), which holds at 5.20 C now. Emitter settling at slow_cold 29.4 uV |
+| 2 | 52 and 86 fixed devices, 5:3 turnaround, RACAS L 755 um | ff, 0 C, 1.62 V: 5.28 and 5.19 C nominal, but trim_up 4.76 C at seed 7 |
+| 3 | 50 and 84 fixed devices, 7:4 turnaround, RACAS L 755 um | every range row met at every case and seed (ff, 0 C: trim_up 5.24 to 5.45 C over 16 runs), but trim_step over the seeds 0.278 C at slow_cold (now 0.247 C), 0.325 C at fast_hot (now 0.276 C) and 0.290 C at tt, and emitter settling 65.2 uV at slow_cold (now 36.7 uV). DRC and LVS clean, 33604 um2 |
+
+A wider range raises every step, and the binary carries (words 15 to 16 and 47 to 48 at 1.6 times the nominal step in attempt 3) set the spread over the seeds, so three legs a bit did not pay for it. The unit current at word 63 trades the range's spread against emitter settling at word 0. None of the attempts is kept, and the five cold range rows stay in signoff/pending with the present array's figures. Thermometer-coded upper bits, which keep every carry small, together with the long fixed device, are not tried yet.
+
 ## OTA
 
 **The input-range figure read 0.07 V at slow_cold.** It came from a follower-gain method that took common-mode gain for a loss of gain. Measured as loop gain at 10 Hz the margin above VCM is 0.16 V, and the OTA was not changed for it.
