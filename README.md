@@ -45,14 +45,14 @@ Beside the circuit sit the parts that make it a product:
 
 ## Results
 
-The figures below come from `make test` in the CI run of 2026-12-26 on a fresh clone of commit 03ae9ca with an empty HOME, which exited 0 in 1117 s on 8 cores: SIGNOFF PASS for the drawn core (signoff/core.toml, its planted layout fault caught by LVS) and SIGNOFF OPEN for the macro (signoff/thermometer.toml, 29 of 33 rows met, every failure listed in signoff/pending, and the three planted faults in the OTA, the integrator and the counter caught). The table is typed out by doc/results.py from that run's values and report. Nominal figures stand alone and ranges are over the fixed mismatch seeds. The core is the extracted layout in every bench that holds it, and the other cells are schematics. The model rows (trimmed_error, single_point_error, code_noise) come from the model fitted to those simulations, the agreement rows compare it with the transistors, and the logic and flow rows come from Icarus and OpenROAD. signoff labels every row of a configuration of kind models "schematic" in its own table, the extracted core's rows too.
+The figures below come from `make test` in the CI run of 2026-12-26 on a fresh clone of commit 851efb0 with an empty HOME, which exited 0 in 2181 s on 8 cores: SIGNOFF PASS for the drawn core (signoff/core.toml, its planted layout fault caught by LVS) and SIGNOFF OPEN for the macro (signoff/thermometer.toml, 33 of 42 rows met, every failure listed in signoff/pending, and the three planted faults in the OTA, the integrator and the counter caught). The table is typed out by doc/results.py from that run's values and report. Nominal figures stand alone and ranges are over the fixed mismatch seeds, and a row judged under several conditions shows its worst. The core is the extracted layout in every bench that holds it, and the other cells are schematics. The model rows (trimmed_error, single_point_error, code_noise) come from the model fitted to those simulations, the agreement rows compare it with the transistors, and the logic and flow rows come from Icarus and OpenROAD. signoff labels every row of a configuration of kind models "schematic" in its own table, the extracted core's rows too.
 
 | row | limit | unit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| trimmed_error | at most 2 | C | 1 | 1.133 | 1.055 | met |
-| trimmed_error_mismatch | at most 2 | C | 1.026 to 1.187 (8 seeds) | 1.023 to 1.169 (8 seeds) | 1.054 to 1.262 (8 seeds) | met |
-| trimmed_error_stretch | at most 1 (stretch) | C | 1 | 1.133 | 1.055 | printed (stretch) |
-| single_point_error | at most 3 (stretch) | C | 0.6182 | 0.6871 | 0.5885 | printed (stretch) |
+| trimmed_error | at most 2 | C | 1.051 | 1.133 | 1.055 | met |
+| trimmed_error_mismatch | at most 2 | C | 1.055 to 1.271 (8 seeds) | 0.9982 to 1.307 (8 seeds) | 1.073 to 1.416 (8 seeds) | met |
+| trimmed_error_stretch | at most 1 (stretch) | C | 1.051 | 1.133 | 1.055 | printed (stretch) |
+| single_point_error | at most 3 (stretch) | C | 0.6389 | 0.6871 | 0.5678 | printed (stretch) |
 | code_noise | at most 0.1 | C rms | 0.09238 | 0.09176 | 0.09301 | met |
 | trim_down | at least 5 | C | 5.704 | 5.547 | 6.283 | met |
 | trim_up | at least 5 | C | 5.49 | 5.283 | 6.101 | met |
@@ -60,9 +60,9 @@ The figures below come from `make test` in the CI run of 2026-12-26 on a fresh c
 | supply_sensitivity | at most 0.5 | C/V | 0.05198 | 0.1056 | 0.0609 | met |
 | supply_current | at most 20 | uA | 8.561 |  |  | met |
 | function_typical | -2 to 2 | counts | -0.04434 |  |  | met |
-| function | -2 to 2 | counts | -0.04434 | -0.3351 | -0.1675 | met |
+| function | -2 to 2 | counts | -0.04434 | -0.3352 | -0.1675 | met |
 | ota_stability | at least 60 | deg | 73.09 | 74.61 | 69.72 | met |
-| bias_startup | at most 20 | us | 4.032 | 4.498 | 3.505 | met |
+| bias_startup | at most 20 | us | 3.974 | 4.394 | 3.475 | met |
 | ratio_agreement | -0.2 to 0.2 | % | -0.0008032 | 0.00176 | -0.001306 | met |
 | code_agreement | -1 to 1 | counts | 0 | 0 | 0 | met |
 | logic_bench | at most 0 | checks | 0 |  |  | met |
@@ -72,18 +72,27 @@ The figures below come from `make test` in the CI run of 2026-12-26 on a fresh c
 | flow_hold_slow | at least 0 | ns | 1.332 |  |  | met |
 | flow_setup_fast | at least 0 | ns | 298.9 |  |  | met |
 | flow_hold_fast | at least 0 | ns | 0.271 |  |  | met |
-| trim_step_mismatch | at most 0.25 | C | 0.2128 to 0.2517 (8 seeds) | 0.2137 to 0.2465 (8 seeds) | 0.2363 to 0.2755 (8 seeds) | open (signoff/pending) |
-| trim_down_mismatch | at least 5 | C | 5.667 to 5.814 (8 seeds) | 5.493 to 5.632 (8 seeds) | 6.254 to 6.418 (8 seeds) | met |
-| trim_up_mismatch | at least 5 | C | 5.438 to 5.718 (8 seeds) | 5.205 to 5.53 (8 seeds) | 6.036 to 6.317 (8 seeds) | met |
-| bias_startup_mismatch | at most 20 | us | 3.899 to 4.417 (8 seeds) | 4.348 to 4.843 (8 seeds) | 3.385 to 3.809 (8 seeds) | met |
-| ota_stability_mismatch | at least 60 | deg | 63.84 to 77.37 (8 seeds) | 65.36 to 75.4 (8 seeds) | 61.9 to 73.4 (8 seeds) | met |
-| charge_error | -1 to 1 | C | -1.148 to 0.5199 (8 seeds) | -0.9199 to 0.4109 (8 seeds) | -1.225 to 0.6694 (8 seeds) | open (signoff/pending) |
-| chop_residue | at most 0.2 (sigma) | counts | sigma 8.288 | sigma 6.971 | sigma 9.547 | open (signoff/pending) |
+| trim_step_mismatch | at most 0.25 | C | 0.2024 to 0.2601 (8 seeds) | 0.2041 to 0.2585 (8 seeds) | 0.218 to 0.2801 (8 seeds) | open (signoff/pending) |
+| trim_down_mismatch | at least 5 | C | 5.43 to 5.955 (8 seeds) | 5.323 to 5.794 (8 seeds) | 5.954 to 6.536 (8 seeds) | met |
+| trim_up_mismatch | at least 5 | C | 5.226 to 5.7 (8 seeds) | 5.019 to 5.576 (8 seeds) | 5.784 to 6.328 (8 seeds) | met |
+| trim_down_fast_cold | at least 5 | C |  |  | 4.992, worst of temp=0 vdd=1.62, temp=0 vdd=1.98 | open (signoff/pending) |
+| trim_down_fast_cold_mismatch | at least 5 | C |  |  | 4.779 to 5.2 (8 seeds), worst of temp=0 vdd=1.62, temp=0 vdd=1.98 | open (signoff/pending) |
+| trim_down_typical_cold_mismatch | at least 5 | C | 5.045 to 5.474 (8 seeds), temp=0 |  |  | met |
+| trim_up_fast_cold | at least 5 | C |  |  | 4.784, worst of temp=0 vdd=1.62, temp=0 vdd=1.98 | open (signoff/pending) |
+| trim_up_fast_cold_mismatch | at least 5 | C |  |  | 4.455 to 5.131 (8 seeds), worst of temp=0 vdd=1.62, temp=0 vdd=1.98 | open (signoff/pending) |
+| trim_up_typical_cold_mismatch | at least 5 | C | 4.737 to 5.334 (8 seeds), temp=0 |  |  | open (signoff/pending) |
+| trim_step_fast_cold | at most 0.25 | C |  |  | 0.1774, worst of temp=0 vdd=1.62, temp=0 vdd=1.98 | met |
+| trim_step_fast_cold_mismatch | at most 0.25 | C |  |  | 0.1791 to 0.2297 (8 seeds), worst of temp=0 vdd=1.62, temp=0 vdd=1.98 | met |
+| trim_step_typical_cold_mismatch | at most 0.25 | C | 0.1907 to 0.243 (8 seeds), temp=0 |  |  | met |
+| bias_startup_mismatch | at most 20 | us | 3.827 to 4.332 (8 seeds) | 4.265 to 4.77 (8 seeds) | 3.366 to 3.758 (8 seeds) | met |
+| ota_stability_mismatch | at least 60 | deg | 65.3 to 76.54 (8 seeds) | 65.14 to 74.88 (8 seeds) | 63.4 to 72.68 (8 seeds) | met |
+| charge_error | -1 to 1 | C | -1.422 to 0.2926 (8 seeds) | -1.308 to 0.3473 (8 seeds) | -1.554 to 0.5335 (8 seeds) | open (signoff/pending) |
+| chop_residue | at most 0.2 (sigma) | counts | sigma 8.457 | sigma 8.647 | sigma 10.1 | open (signoff/pending) |
 | emitter_settling | at most 10 | uV | 27.4 | 36.7 | 6.1 | open (signoff/pending) |
-| macro_current_word63 | at most 20 | uA | 16.68 |  |  | met |
-| macro_current_word0 | at most 20 | uA | 8.894 |  |  | met |
+| macro_current_word63 | at most 20 | uA | 16.68, word=63 |  |  | met |
+| macro_current_word0 | at most 20 | uA | 8.892, word=0 |  |  | met |
 | preset_first_decision | at least 1 |  | 1 to 1 (4 seeds) | 1 to 1 (4 seeds) | 1 to 1 (4 seeds) | met |
-| mu_eff_agreement | -0.3 to 0.3 | C | -0.2269 | -0.1464 | -0.1653 | met |
+| mu_eff_agreement | -0.3 to 0.3 | C | -0.2278 | -0.1466 | -0.1653 | met |
 
 The core's own configuration (signoff/core.toml) holds the supply row on the extracted core alone, reads an area of 22037 um2, and passes DRC in KLayout and Magic and LVS in netgen:
 
@@ -91,7 +100,7 @@ The core's own configuration (signoff/core.toml) holds the supply row on the ext
 |---|---|---|---|---|---|---|
 | supply_sensitivity | at most 0.5 | C/V | 0.05198 | 0.1056 | 0.0609 | met |
 
-The CI run took 1117 s. Within it signoff judged the macro's rows in 848 s, in which each of the six 128-cycle conversions (three of the conversion bench, three of the agreement bench) took 396 to 446 s of ngspice on a full machine, and the planted faults after them in 202 s. doc/datasheet.md has the other figures of the same run, doc/crossings.md the crossed corners, and doc/failures.md each recorded attempt.
+The CI run took 2181 s. Within it signoff judged the macro's rows in 1761 s, in which each of the six 128-cycle conversions (three of the conversion bench, three of the agreement bench) took 760 to 1023 s of ngspice, and the planted faults after them in 331 s. On this machine the tt conversion alone took 834 s on an otherwise idle machine, against 423 s in the CI run of 03ae9ca on another machine of the same kind, and the same conversion without the bias's start-up capacitor took 897 s beside it, so the longer run is the machine's. The start-up capacitor shifted every later mismatch draw of the samples by one, which moved the seeds' figures (doc/failures.md). doc/datasheet.md has the other figures of the same run, doc/crossings.md the crossed corners, and doc/failures.md each recorded attempt.
 
 ## Two commands
 
@@ -100,7 +109,7 @@ On a fresh machine of the project's kind (Debian with ngspice 45, Icarus Verilog
     make conversion     # a 128-cycle conversion at tt: prints CODE and the reading
     make test           # unit tests, the size check and signoff run on every configuration
 
-Both install what they need first (scripts/setup: Debian and PyPI packages, and a check for ngspice, Icarus, OpenROAD, Yosys, signoff, the kit and the OpenROAD flow scripts) and build the gm/ID tables, the layout and the counter from source. The conversion's transient took 423 s at tt in the CI run above, on a full machine, and it reads 26.8 C for the die at 27 C.
+Both install what they need first (scripts/setup: Debian and PyPI packages, and a check for ngspice, Icarus, OpenROAD, Yosys, signoff, the kit and the OpenROAD flow scripts) and build the gm/ID tables, the layout and the counter from source. The conversion's transient took 853 s at tt in the CI run above, on a full machine, and it reads 26.8 C for the die at 27 C.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in the list of open items, signoff/pending, which CI prints after every run.
 

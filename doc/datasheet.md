@@ -65,25 +65,25 @@ The curves below are drawn by `make plots` (doc/plot_trim.py) from the core benc
 
 The accuracy rows are figures of the model (model/, run by benches/model_bench.py). At every corner and mismatch seed the model bench simulates the part's own blocks on transistors (the extracted core at DC at 0, 35 and 70 C and at 1.62 and 1.98 V, the integrator's delivered charge in both chop states, one packet of each branch in each state, at the same three temperatures (0 and 70 C at the mismatch seeds) and at both ends of the supply range at 35 C, and, for the nominal parts, .noise of the core and the OTA), fits the part's model to them, and then trims the part as production does (doc/production_trim.md). It reads two 8192-cycle codes at 25 and 60 C at word 32, chooses the word and A and B with production's table of a typical part, simulates the part again at the chosen word, and reads it from 0 to 70 C in 1 C steps, quantisation included. The die temperature at the two insertions is taken 0.4 C off in opposite directions, both ways round, and the part trimmed at 1.8 V is read at 1.62, 1.8 and 1.98 V with the same word, A and B. The error below is the largest of all those reads, and the plots show its magnitude at each temperature for every part.
 
-Figures from the model bench in the CI run of 2026-12-26 on commit 03ae9ca (model fitted to simulations with the extracted core and the other cells as schematics). Ranges are over the 8 fixed mismatch seeds.
+Figures from the model bench in the CI run of 2026-12-26 on commit 851efb0 (model fitted to simulations with the extracted core and the other cells as schematics). Ranges are over the 8 fixed mismatch seeds.
 
 | figure (model) | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| error after the two-point trim, nominal part | 1.00 | 1.13 | 1.05 | 2.0 C |
-| the same over 8 seeds | 1.03 to 1.19 | 1.02 to 1.17 | 1.05 to 1.26 | 2.0 C |
-| the same with exact insertion temperatures | 0.12 (0.12 to 0.25) | 0.19 (0.12 to 0.22) | 0.10 (0.10 to 0.37) | |
-| read at 1.62 V, 8 seeds | 1.03 to 1.19 | 0.99 to 1.17 | 1.02 to 1.24 | |
-| read at 1.98 V, 8 seeds | 1.01 to 1.19 | 0.97 to 1.06 | 1.05 to 1.26 | |
-| curvature of the linear map alone (no quantisation or insertion error) | 0.02 (0.03 to 0.06) | 0.09 (0.02 to 0.04) | 0.01 (0.04 to 0.07) | |
-| error after a single-point trim at 25 C, nominal A and B | 0.62 (0.61 to 1.24) | 0.69 (0.74 to 1.29) | 0.59 (0.54 to 1.06) | 3.0 C (stretch) |
-| two-point trim from 128-cycle reads, a recorded miss | 4.36 (2.91 to 5.05) | 5.15 (2.21 to 5.62) | 3.71 (2.05 to 5.53) | |
-| word chosen (nominal part, and over the seeds) | 29 (22 to 52) | 25 (18 to 49) | 33 (26 to 54) | |
+| error after the two-point trim, nominal part | 1.05 | 1.13 | 1.05 | 2.0 C |
+| the same over 8 seeds | 1.05 to 1.27 | 1.00 to 1.31 | 1.07 to 1.42 | 2.0 C |
+| the same with exact insertion temperatures | 0.12 (0.16 to 0.34) | 0.19 (0.17 to 0.36) | 0.10 (0.13 to 0.47) | |
+| read at 1.62 V, 8 seeds | 1.00 to 1.27 | 0.98 to 1.31 | 1.00 to 1.42 | |
+| read at 1.98 V, 8 seeds | 0.96 to 1.23 | 0.99 to 1.22 | 1.02 to 1.23 | |
+| curvature of the linear map alone (no quantisation or insertion error) | 0.02 (0.01 to 0.08) | 0.09 (0.01 to 0.07) | 0.02 (0.02 to 0.10) | |
+| error after a single-point trim at 25 C, nominal A and B | 0.64 (0.59 to 1.51) | 0.69 (0.64 to 1.41) | 0.57 (0.64 to 1.36) | 3.0 C (stretch) |
+| two-point trim from 128-cycle reads, a recorded miss | 4.36 (2.29 to 5.53) | 5.15 (2.19 to 5.82) | 3.71 (2.76 to 4.92) | |
+| word chosen (nominal part, and over the seeds) | 29 (4 to 54) | 25 (0 to 50) | 33 (9 to 58) | |
 
 ![Error after the two-point trim](img/trimmed_error.png)
 
 ![Error after a single-point trim](img/single_point_error.png)
 
-The two insertion errors of 0.4 C dominate. With exact insertion temperatures the trimmed error stays within 0.37 C at every corner and seed, and the insertion errors add about 0.9 C at 0 C, as the production trim document's budget expects. The stretch row of 1.0 C is therefore missed by the insertion accuracy alone. Reads at the ends of the supply range move the error by up to 0.15 C. A trim from 128-cycle reads misses the row by far, because one count of a 128-cycle read is about 5 C, so production trims from 8192-cycle reads only. No part of the 27 was clamped or refused by the procedure.
+The two insertion errors of 0.4 C dominate. With exact insertion temperatures the trimmed error stays within 0.47 C at every corner and seed, and the insertion errors add about 0.9 C at 0 C, as the production trim document's budget expects. The stretch row of 1.0 C is therefore missed by the insertion accuracy alone. Reads at the ends of the supply range move the error by up to 0.22 C. The nominal part at tt read 1.00 C in the run before the bias's start-up capacitor and 1.05 C in this one, from its read at 1.98 V. That move was not traced. A trim from 128-cycle reads misses the row by far, because one count of a 128-cycle read is about 5 C, so production trims from 8192-cycle reads only. No part of the 27 was clamped or refused by the procedure, although one seed at slow_cold was trimmed to word 0, the end of the array.
 
 ## Code noise
 
@@ -97,17 +97,17 @@ The code noise is an estimate from .noise, because ngspice has no periodic noise
 | OTA, 1/f after the chop at N/2 | 0.071 | 0.070 | 0.072 |
 | total, against the 0.1 C limit | 0.092 | 0.092 | 0.093 |
 
-Figures from the model bench in the CI run of 2026-12-26 on commit 03ae9ca, nominal parts. The code noise meets the specification's 0.1 C with about 7% to spare. The OTA's 1/f noise is still the largest term. Before the mirror loads were degenerated it was 0.152 C, 88% of it from those loads, and the code noise was 0.164 C. Longer mirror loads also met the row but cost the reset cycle's phase margin or left an offset that the chop cannot cancel (doc/failures.md has the three attempts). Note that the model still reads the trim's two codes without noise, and that .noise starts at 1 Hz, so the flicker of dVBE over the months between a trim and a later reading is not counted (R26 and R29 in doc/design_review.rst). The bias's poly resistors make thermal noise in .noise (a lone res_high_po reads 4kTR), and they give 0.55% of the noise on VEA.
+Figures from the model bench in the CI run of 2026-12-26 on commit 851efb0, nominal parts. The code noise meets the specification's 0.1 C with about 7% to spare. The OTA's 1/f noise is still the largest term. Before the mirror loads were degenerated it was 0.152 C, 88% of it from those loads, and the code noise was 0.164 C. Longer mirror loads also met the row but cost the reset cycle's phase margin or left an offset that the chop cannot cancel (doc/failures.md has the three attempts). Note that the model still reads the trim's two codes without noise, and that .noise starts at 1 Hz, so the flicker of dVBE over the months between a trim and a later reading is not counted (R26 and R29 in doc/design_review.rst). The bias's poly resistors make thermal noise in .noise (a lone res_high_po reads 4kTR), and they give 0.55% of the noise on VEA.
 
 ## Transistors against the model
 
-The agreement bench (benches/agreement.py) checks the model against the transistors at each corner. It fits a model to block simulations of the part at three temperatures at least 15 C away from the corner's own (0, 50 and 70 C for tt at 27 C, 15, 45 and 70 C for slow_cold at 0 C, 0, 30 and 55 C for fast_hot at 70 C) and asks it for the core's DC ratio, the residue-corrected mu_eff and the 128-cycle code at the corner. The transistors give the same three from the core's DC operating point and from the conversion bench's own 128-cycle conversion. Figures from the CI run of 2026-12-26 on commit 03ae9ca (extracted core, other cells schematic).
+The agreement bench (benches/agreement.py) checks the model against the transistors at each corner. It fits a model to block simulations of the part at three temperatures at least 15 C away from the corner's own (0, 50 and 70 C for tt at 27 C, 15, 45 and 70 C for slow_cold at 0 C, 0, 30 and 55 C for fast_hot at 70 C) and asks it for the core's DC ratio, the residue-corrected mu_eff and the 128-cycle code at the corner. The transistors give the same three from the core's DC operating point and from the conversion bench's own 128-cycle conversion. Figures from the CI run of 2026-12-26 on commit 851efb0 (extracted core, other cells schematic).
 
 | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
 | core ratio, transistors less model, relative | -0.0008% | +0.0018% | -0.0013% | 0.2% |
 | 128-cycle code, transistors / model | 65 / 65 | 59 / 59 | 74 / 74 | 1 count apart |
-| mu_eff, transistors less model, through the nominal gain | -0.227 C | -0.146 C | -0.165 C | 0.3 C (project row) |
+| mu_eff, transistors less model, through the nominal gain | -0.228 C | -0.147 C | -0.165 C | 0.3 C (project row) |
 
 The model carries the conversion's own charge error to within a quarter of a degree at temperatures it was not fitted at, which is what the accuracy figures above rely on. The conversion reads lower than the model at every corner. It runs at reltol 1e-4, while the model's charge runs use ngspice's default of 1e-3, which left a conversion's mu_eff 0.05 to 0.20 C off the tighter run (doc/failures.md), so part of the gap may be numerical. The two parts of the gap were not separated.
 
@@ -117,7 +117,7 @@ The counter (rtl/control.sv) has a self-checking testbench (benches/control_tb.s
 
 flow/run.sh takes the counter through the kit's stock OpenROAD flow on sky130_fd_sc_hd (204 cells, 45 of them flip-flops) and times the routed database one Liberty corner at a time with a 5% derate. The kit has no Liberty at the specification's corners, so the nearest ones outside them are used (ss at 1.60 V and -40 C, ff at 1.95 V and -40 C).
 
-| figure (CI run, commit 03ae9ca) | value |
+| figure (CI run, commit 851efb0) | value |
 |---|---|
 | detailed-route violations | 0 |
 | setup / hold slack, ss_n40C_1v60 | 297.2 / 1.33 ns |
@@ -128,7 +128,7 @@ The current is OpenSTA's estimate from the stated input activity, not a simulati
 
 ## Characteristics
 
-Figures from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-26 on a fresh clone of commit 03ae9ca. The core is the extracted layout (trim array of attempt 4) and the other cells are schematics, and nothing in this table comes from the model. The corners are tt at 27 C and 1.8 V, slow_cold (ss, high R and C) at 0 C and 1.62 V, and fast_hot (ff, low R and C) at 70 C and 1.98 V. Ranges are over the 8 fixed mismatch seeds.
+Figures from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-26 on a fresh clone of commit 851efb0. The core is the extracted layout (trim array of attempt 4) and the other cells are schematics, and nothing in this table comes from the model. The corners are tt at 27 C and 1.8 V, slow_cold (ss, high R and C) at 0 C and 1.62 V, and fast_hot (ff, low R and C) at 70 C and 1.98 V. Ranges are over the 8 fixed mismatch seeds.
 
 | figure | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
@@ -138,20 +138,20 @@ Figures from `signoff run signoff/thermometer.toml` in the CI run of 2026-12-26 
 | mu_eff, residue-corrected | 0.50704 | 0.46262 | 0.57827 | |
 | VBE (VEA), dVBE in the conversion | 632.17, 54.43 | 688.08, 49.55 | 542.20, 62.25 | mV |
 | supply current of the analog macro, word 32 | 8.56 | 7.48 | 10.54 | uA |
-| trim_down, word 32 to 0 | 5.70 (5.67 to 5.81) | 5.55 (5.49 to 5.63) | 6.28 (6.25 to 6.42) | C |
-| trim_up, word 32 to 63 | 5.49 (5.44 to 5.72) | 5.28 (5.20 to 5.53) | 6.10 (6.04 to 6.32) | C |
-| trim_step, largest between adjacent words (limit 0.25) | 0.200 (0.213 to 0.252) | 0.202 (0.214 to 0.247) | 0.214 (0.236 to 0.276) | C |
+| trim_down, word 32 to 0 | 5.70 (5.43 to 5.96) | 5.55 (5.32 to 5.79) | 6.28 (5.95 to 6.54) | C |
+| trim_up, word 32 to 63 | 5.49 (5.23 to 5.70) | 5.28 (5.02 to 5.58) | 6.10 (5.78 to 6.33) | C |
+| trim_step, largest between adjacent words (limit 0.25) | 0.200 (0.202 to 0.260) | 0.202 (0.204 to 0.259) | 0.214 (0.218 to 0.280) | C |
 | core ratio against supply | 0.052 | 0.106 | 0.061 | C/V |
 | dVBE at DC, against (kT/q) ln 8 | 54.43 / 53.78 | 49.54 / 48.95 | 62.25 / 61.49 | mV |
 | core current at words 0, 32, 63 | 1.97, 4.16, 9.77 | 1.57, 3.62, 9.61 | 2.65, 5.11, 10.70 | uA |
-| OTA worst phase margin, both chop states | 73.1 (63.8 to 77.4) | 74.6 (65.4 to 75.4) | 69.7 (61.9 to 73.4) | deg |
-| bias start-up, worst of the three supply runs (see Start-up) | 3.97 (3.83 to 4.33) | 4.39 (4.26 to 4.77) | 3.47 (3.37 to 3.76) | us |
-| charge error of the chopped mean against the core's DC ratio (limit 1) | -1.15 to +0.52 | -0.92 to +0.41 | -1.23 to +0.67 | C |
-| spread of the chopped mean (limit 0.2) | 8.29 | 6.97 | 9.55 | counts at 8192 cycles |
+| OTA worst phase margin, both chop states | 73.1 (65.3 to 76.5) | 74.6 (65.1 to 74.9) | 69.7 (63.4 to 72.7) | deg |
+| bias start-up, worst of the three supply runs (see Start-up) | 3.97 (3.83 to 4.33) | 4.39 (4.27 to 4.77) | 3.47 (3.37 to 3.76) | us |
+| charge error of the chopped mean against the core's DC ratio (limit 1) | -1.42 to +0.29 | -1.31 to +0.35 | -1.55 to +0.53 | C |
+| spread of the chopped mean (limit 0.2) | 8.46 | 8.65 | 10.10 | counts at 8192 cycles |
 | emitter settling at word 0 (limit 10) | 27.4 | 36.7 | 6.1 | uV |
 | first decision after reset, seeds 1 to 4 | 1 | 1 | 1 | |
 
-The trim figures are reading shifts at DC, converted with each part's own slope of mu at word 32. trim_step over the seeds misses on one seed at tt and three at fast_hot, each at a carry (words 7 to 8 or 15 to 16). The charge error is the ratio delivered as charge, averaged over the two chop states, less the core's DC ratio, converted with production's nominal line (A = 614.66 C), which is 3.3% below the first circuit's 635.5 C that earlier runs used. It misses at seeds 6 and 7 at tt and at fast_hot. Its spread comes from the threshold mismatch of the two right-plate switches, a constant charge every cycle that the two-point trim's offset takes up but that the chop cannot cancel (doc/failures.md). The emitter settling misses at slow_cold and tt, where QA's emitter has not recovered from the last packet when it is sampled (doc/failures.md). At tt it read 19.5 uV with the OTA before its mirror loads were degenerated, and the core did not change. The cause of that move was not traced.
+The mismatch seeds of this run differ from the runs before the bias's start-up capacitor, because the capacitor takes a random draw of its own and every later device of a sample gets another draw (doc/failures.md), so the seed ranges moved while the nominal figures did not. The trim figures are reading shifts at DC, converted with each part's own slope of mu at word 32. trim_step over the seeds misses on one seed at tt and at slow_cold and four at fast_hot, each at a carry (words 7 to 8 or 15 to 16). The charge error is the ratio delivered as charge, averaged over the two chop states, less the core's DC ratio, converted with production's nominal line (A = 614.66 C), which is 3.3% below the first circuit's 635.5 C that earlier runs used. It misses at 4, 4 and 3 of the 8 seeds at tt, slow_cold and fast_hot. Its spread comes from the threshold mismatch of the two right-plate switches, a constant charge every cycle that the two-point trim's offset takes up but that the chop cannot cancel (doc/failures.md). The emitter settling misses at slow_cold and tt, where QA's emitter has not recovered from the last packet when it is sampled (doc/failures.md). At tt it read 19.5 uV with the OTA before its mirror loads were degenerated, and the core did not change. The cause of that move was not traced.
 
 The range is narrowest with fast devices in the cold, and there the array falls short of the specification's 5 C either way. The rows of these cases are open in signoff/pending, and doc/failures.md records three attempts to widen the range there.
 
@@ -180,11 +180,11 @@ The function row holds at both end words at both corners. The charge error of th
 
 ## Supply current
 
-The supply current of the macro is the analog loop's (bias, core, phases, integrator, OTA and comparator), simulated on transistors, plus the counter's 2.54 uA from the flow's power report. Figures from the CI run of 2026-12-26 on commit 03ae9ca, at tt and 1.8 V.
+The supply current of the macro is the analog loop's (bias, core, phases, integrator, OTA and comparator), simulated on transistors, plus the counter's 2.54 uA from the flow's power report. Figures from the CI run of 2026-12-26 on commit 851efb0, at tt and 1.8 V.
 
 | trim word | analog loop | with the counter | bench |
 |---|---|---|---|
-| 0 | 6.36 uA | 8.90 uA | charge bench, average over its cycles |
+| 0 | 6.35 uA | 8.89 uA | charge bench, average over its cycles |
 | 32 | 8.56 uA | 11.10 uA | conversion bench, average over 128 cycles |
 | 63 | 14.14 uA | 16.68 uA | charge bench, average over its cycles |
 

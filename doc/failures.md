@@ -24,6 +24,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 The start node now has a 10 by 10 um MIM capacitor (CKICK) to VDD. A returning supply lifts it to most of the supply, whatever VBN holds, so MS1 pulls the mirror gate down at once, and the capacitor holds the kick until a running VBN turns MSN hard on. Every outage length and depth of the hand runs came back within 4.4 us at tt, slow_cold, fast_hot and ff at 0 C and 1.62 V, and so did returns with 30, 100 and 300 us ramps. The bias bench's own figures are in the datasheet.
 
+The capacitor moved the figures of every mismatch sample that simulates the bias, although it changes no operating point. The kit's MIM model draws one random number for each instance, and the bias comes first in the benches, so every later device of a sample now gets the draw its neighbour had. In the CI run of 2026-12-26 trim_step over the seeds read 0.258 C at slow_cold (seed 2, the carry at words 7 to 8), where every seed had held, and the charge error's worst seed moved from -1.23 to -1.55 C. The same core bench with the capacitor taken out gave back the earlier draws exactly (0.2137 to 0.2465 C at slow_cold). The nominal part's trim figures did not move.
+
 ## Core
 
 **trim_up missed at slow_cold (4.57 C, then 4.99 C).** A and B of the complementary array were first chosen from ideal ln I steps, but the reading shift per unit of ln I is about 17% smaller going up, because dVBE grows at high current in QB. Moving to A = 87 and B = 37 gives 5.13 C at slow_cold.
@@ -96,7 +98,7 @@ Lengthening PH1 (the first settling attempt) does not help alone, because PH2 th
 | 5 x 2.5 | 0.969 | 0.704 |
 | 5 x 4 | 0.986 | 0.715 |
 
-The switched unit cannot follow it to a longer length, because the temperature shaping exists only near L 4 um (at L 5 and 6 um the ratio from ss and 0 C to ff and 70 C becomes 0.85 and 0.96). Over the seeds the range also tracks the bias current (the same high-current seed is the worst in every run), the headroom of the unit sources and of the output cascode XMC2 at word 63 and 1.62 V, and QB's high injection at word 63. All three attempts use long fixed devices (W 5.08 um, L 2.5 um) and three switched devices (W 0.72 um, L 4 um) in each LSB, 189 in all, so that a carry's spread against the LSB is smaller. Figures are from the extracted core:
+The switched unit cannot follow it to a longer length, because the temperature shaping exists only near L 4 um (at L 5 and 6 um the ratio from ss and 0 C to ff and 70 C becomes 0.85 and 0.96). Over the seeds the range also tracks the bias current (the same high-current seed is the worst in every run), the headroom of the unit sources and of the output cascode XMC2 at word 63 and 1.62 V, and QB's high injection at word 63. All three attempts use long fixed devices (W 5.08 um, L 2.5 um) and three switched devices (W 0.72 um, L 4 um) in each LSB, 189 in all, so that a carry's spread against the LSB is smaller. Figures are from the extracted core, and these runs and the comparisons with the design in them use the mismatch draws from before the bias's start-up capacitor:
 
 | attempt | change | result |
 |---|---|---|

@@ -40,18 +40,18 @@ which is largest at 0 C when the two errors have opposite signs, 2.43 times the 
 
 ## Error budget
 
-The plan's budget is on the left. The model bench (benches/model_bench.py) runs this procedure on every part it simulates, 3 corners with 8 mismatch seeds each, and its figures from the CI run of 2026-12-26 on commit 03ae9ca are on the right. The model does not split the errors of a real part line by line, so its figures cover groups of lines.
+The plan's budget is on the left. The model bench (benches/model_bench.py) runs this procedure on every part it simulates, 3 corners with 8 mismatch seeds each, and its figures from the CI run of 2026-12-26 on commit 851efb0 are on the right. The model does not split the errors of a real part line by line, so its figures cover groups of lines.
 
 | error source (0 to 70 C, after the two-point trim) | plan | model, 27 parts |
 |---|---|---|
 | quantisation of the two trim reads, extrapolated to 0 C | 0.2 C | |
-| VBE curvature and beta against the linear map (alpha = 12) | 0.1 C | 0.01 to 0.09 C, map alone |
+| VBE curvature and beta against the linear map (alpha = 12) | 0.1 C | 0.01 to 0.10 C, map alone |
 | OTA offset drift, charge injection and settling drift | 0.3 C | |
 | dVBE ratio drift, the integrator's load on VEB, leakage at 70 C | 0.2 C | |
 | array word predicted from its DC steps | 0.1 C | |
-| all of the above, with exact insertion temperatures | 0.9 C | 0.10 to 0.37 C |
+| all of the above, with exact insertion temperatures | 0.9 C | 0.10 to 0.47 C |
 | die temperature at the two insertions (0.4 C each) | 0.97 C | |
-| supply from 1.62 to 1.98 V, trimmed at 1.8 V | | within 0.15 C of the 1.8 V read |
-| total, against the 2.0 C limit | 1.87 C worst case | 1.00 to 1.26 C |
+| supply from 1.62 to 1.98 V, trimmed at 1.8 V | | within 0.22 C of the 1.8 V read |
+| total, against the 2.0 C limit | 1.87 C worst case | 1.00 to 1.42 C |
 
-The insertion accuracy dominates. With it, no part of the 27 comes within 0.7 C of the limit, and none was clamped or refused by the procedure. The 1.0 C stretch row is out of reach without better insertion accuracy, since the insertion errors alone take about 0.9 C at 0 C. Note that the model takes both reads as noiseless, so the reads' code noise has no line yet (R26 and R29 in doc/design_review.rst).
+The insertion accuracy dominates. With it, no part of the 27 comes within 0.5 C of the limit, and none was clamped or refused by the procedure (one seed at slow_cold was trimmed to word 0). The 1.0 C stretch row is out of reach without better insertion accuracy, since the insertion errors alone take about 0.9 C at 0 C. Note that the model takes both reads as noiseless, so the reads' code noise has no line yet (R26 and R29 in doc/design_review.rst).
