@@ -100,7 +100,7 @@ The core's own configuration (signoff/core.toml) holds the supply row on the ext
 |---|---|---|---|---|---|---|
 | supply_sensitivity | at most 0.5 | C/V | 0.05198 | 0.1056 | 0.0609 | met |
 
-The CI run took 2181 s. Within it signoff judged the macro's rows in 1761 s, in which each of the six 128-cycle conversions (three of the conversion bench, three of the agreement bench) took 760 to 1023 s of ngspice, and the planted faults after them in 331 s. On this machine the tt conversion alone took 834 s on an otherwise idle machine, against 423 s in the CI run of 03ae9ca on another machine of the same kind, and the same conversion without the bias's start-up capacitor took 897 s beside it, so the longer run is the machine's. The start-up capacitor shifted every later mismatch draw of the samples by one, which moved the seeds' figures (doc/failures.md). doc/datasheet.md has the other figures of the same run, doc/crossings.md the crossed corners, and doc/failures.md each recorded attempt.
+The CI run took 2181 s. Within it signoff judged the macro's rows in 1761 s, in which each of the six 128-cycle conversions (three of the conversion bench, three of the agreement bench) took 760 to 1023 s of ngspice, and the planted faults after them in 331 s. On this machine the tt conversion alone took 834 s on an otherwise idle machine, against 423 s in the CI run of 03ae9ca on another machine of the same kind, and the same conversion without the bias's start-up capacitor took 897 s beside it, so the longer run is the machine's. A second CI run, on a clean clone of c911d7b (which changes only documents and the reasons of open items), exited 0 in 1560 s with the same figures, its conversions taking 579 to 629 s. The start-up capacitor shifted every later mismatch draw of the samples by one, which moved the seeds' figures (doc/failures.md). doc/datasheet.md has the other figures of the same run, doc/crossings.md the crossed corners, and doc/failures.md each recorded attempt.
 
 ## Two commands
 
