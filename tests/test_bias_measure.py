@@ -39,7 +39,7 @@ def settling(ramp, delay, final=None, glitch=None, ripple=None):
 def outage(delay, final=None):
     """Bias current of the outage run, back within its band `delay` after the supply returns."""
     final = FINALS[FAST] if final is None else final
-    points = [(0, 0), (FAST + 3e-6, 0.9 * final), (FAST + 3e-6 + EDGE, FINALS[FAST]),
+    points = [(0, 0), (FAST + 3e-6, 0.9 * FINALS[FAST]), (FAST + 3e-6 + EDGE, FINALS[FAST]),
               (DOWN, FINALS[FAST]), (DOWN + EDGE, 0)]
     if delay is not None:
         points += [(BACK + delay, 0.9 * final), (BACK + delay + EDGE, final)]
